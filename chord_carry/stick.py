@@ -1,0 +1,532 @@
+"""Stick-diagram generator: draws a row cell from cells/CELL.draw.py in klayout.db.
+
+A drawing lists gate columns left to right, each an NMOS and a PMOS device of
+the schematic. Diffusion between neighbours is shared where they share a net.
+Metal1 runs on rows ROW_PITCH apart, y = row_y(k); the nets, widths and
+contacts come from the schematic and the paths of the drawing.
+"""
+
+import runpy
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from chord_carry import ROOT, spice, tech
+from chord_carry.rules import DBU, Rules
+
+row = tech("row")
+
+RAILS = {"n": "VSS", "p": "VDD"}
+ROWS = 8
+GATE_ROW = 3
+
+
+class DrawError(Exception):
+    pass
+
+
+def um(value):
+    return round(value / DBU)
+
+
+def box_text(box):
+    return f"({box.left * DBU:.3f}, {box.bottom * DBU:.3f}; {box.right * DBU:.3f}, {box.top * DBU:.3f})"
+
+
+@dataclass
+class Region:
+    """A diffusion region between gate columns (or at an end)."""
+    index: int
+    nets: dict = field(default_factory=dict)
+    contacted: dict = field(default_factory=dict)
+    extra: int = 0
+    left: int = 0
+    right: int = 0
+
+    @property
+    def centre(self):
+        return (self.left + self.right) // 2
+
+
+@dataclass
+class Drawing:
+    name: str
+    columns: list
+    paths: dict
+    gates: dict
+    pins: dict
+    bridges: list = field(default_factory=list)
+    space: dict = field(default_factory=dict)
+    pads: dict = field(default_factory=dict)
+
+
+def load_drawing(path):
+    path = Path(path)
+    if not path.exists():
+        raise DrawError(f"drawing {path} is missing")
+    values = runpy.run_path(str(path))
+    for key in ("columns", "paths", "gates", "pins"):
+        if key not in values:
+            raise DrawError(f"{path.name} has no {key}")
+    return Drawing(path.name.split(".")[0], values["columns"], values["paths"], values["gates"],
+                   values["pins"], values.get("bridges", []), values.get("space", {}),
+                   values.get("pads", {}))
+
+
+class Generator:
+    def __init__(self, drawing, schematic, rules=None):
+        self.drawing = drawing
+        self.schematic = schematic
+        self.rules = rules or Rules()
+        rules = self.rules
+        self.wire = rules.dbu("M1.a")
+        self.pitch = rules.dbu("M1.a") + rules.dbu("M1.b")
+        self.cont = rules.dbu("Cnt.a")
+        self.gate = rules.dbu("Gat.a")
+        self.pad = self.cont + 2 * rules.dbu("Cnt.d")
+        self.endcap = rules.dbu("M1.c1")
+        # gate contacts on GATE_ROW clear the widest NMOS finger by Cnt.e
+        self.gate_row = um(row.NMOS_Y[1]) + rules.dbu("Cnt.e") + self.cont // 2
+        self.check_devices()
+
+    # rows and columns
+    def row_y(self, index):
+        if index == "rail":
+            raise DrawError("a rail is not a row")
+        if not 0 <= index < ROWS:
+            raise DrawError(f"{self.drawing.name}: row {index} is outside 0 to {ROWS - 1}")
+        return self.gate_row + (index - GATE_ROW) * self.pitch
+
+    def check_devices(self):
+        drawn = []
+        for number, column in enumerate(self.drawing.columns, 1):
+            if len(column) != 2:
+                raise DrawError(f"{self.drawing.name}: column g{number} must name an NMOS and a PMOS")
+            for name in column:
+                if name is None:
+                    continue
+                try:
+                    self.schematic.device(name)
+                except spice.SpiceError:
+                    raise DrawError(f"{self.drawing.name}: device {name} of column g{number} "
+                                    f"is not in the schematic") from None
+                drawn.append(name)
+        if len(drawn) != len(set(drawn)):
+            raise DrawError(f"{self.drawing.name}: a device is drawn twice")
+        missing = [device.name for device in self.schematic.devices if device.name not in drawn]
+        if missing:
+            raise DrawError(f"{self.drawing.name}: schematic devices {', '.join(missing)} are not drawn")
+
+    def device(self, column, kind):
+        name = self.drawing.columns[column][0 if kind == "n" else 1]
+        if name is None:
+            return None
+        device = self.schematic.device(name)
+        if device.kind != kind:
+            raise DrawError(f"{self.drawing.name}: {name} is not {kind}MOS but sits in the {kind}MOS row")
+        return device
+
+    def diffusion(self):
+        """Nets of the regions d0..dN in both rows."""
+        count = len(self.drawing.columns)
+        regions = [Region(index) for index in range(count + 1)]
+        for kind in "np":
+            nets = [None] * (count + 1)
+            for column in range(count):
+                device = self.device(column, kind)
+                if device is None:
+                    continue
+                ends = [device.drain, device.source]
+                left = nets[column]
+                if left is None:
+                    after = self.device(column + 1, kind) if column + 1 < count else None
+                    shared = [net for net in ends if after and net in (after.drain, after.source)]
+                    left = ends[1] if shared and shared[0] == ends[0] else ends[0]
+                    if shared and shared[0] == ends[1]:
+                        left = ends[0]
+                if left not in ends:
+                    raise DrawError(f"{self.drawing.name}: {device.name} shares no diffusion with its "
+                                    f"left neighbour (net {left}); diffusion breaks are not drawn")
+                nets[column] = left
+                nets[column + 1] = ends[1] if left == ends[0] else ends[0]
+            for index, net in enumerate(nets):
+                if net is not None:
+                    regions[index].nets[kind] = net
+        return regions
+
+    # geometry
+    def side(self, y):
+        return "n" if y < um(row.NWELL_BOTTOM) else "p"
+
+    def finger(self, kind, width):
+        if kind == "n":
+            return um(row.NMOS_Y[0]), um(row.NMOS_Y[0]) + width
+        return um(row.PMOS_Y[1]) - width, um(row.PMOS_Y[1])
+
+    def build(self):
+        rules = self.rules
+        drawing = self.drawing
+        self.regions = self.diffusion()
+        count = len(drawing.columns)
+
+        # widths per column
+        self.spans = {}
+        for column in range(count):
+            for kind in "np":
+                device = self.device(column, kind)
+                if device is not None:
+                    self.spans[(column, kind)] = self.finger(kind, um(device.w))
+
+        # which regions take contacts, from the paths
+        wanted = self.contacts_wanted()
+
+        # x of gates and regions
+        gate_gap = {True: 2 * rules.dbu("Cnt.f") + self.cont, False: rules.dbu("Gat.b")}
+        end_width = rules.dbu("Cnt.c") + self.cont + rules.dbu("Cnt.f")
+        for key, value in drawing.space.items():
+            self.regions[int(key[1:])].extra = um(value)
+        x = row.activ_margin(rules)
+        self.gate_x = []
+        for index, region in enumerate(self.regions):
+            contacted = any(wanted.get((index, kind)) for kind in "np")
+            region.contacted = contacted
+            if index == 0 or index == count:
+                width = end_width
+            else:
+                width = gate_gap[contacted]
+            width += region.extra
+            region.left = x
+            region.right = x + width
+            # end contacts stay at the outer edge, so extra space goes next to the gate
+            if index == 0:
+                region.centre_x = x + rules.dbu("Cnt.c") + self.cont // 2
+            elif index == count:
+                region.centre_x = x + width - rules.dbu("Cnt.c") - self.cont // 2
+            else:
+                region.centre_x = x + width // 2
+            x += width
+            if index < count:
+                self.gate_x.append(x + self.gate // 2)
+                x += self.gate
+        self.content = x + row.activ_margin(rules)
+        self.sites = row.sites(self.content * DBU)
+
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.cell = self.layout.create_cell(drawing.name)
+        self.shapes = {name: db.Region() for name in ("Activ", "GatPoly", "Cont", "Metal1")}
+        self.net_metal = {}
+        self.gate_contacts = {}
+        self.draw_diffusion(wanted)
+        self.draw_gates()
+        self.draw_paths()
+        self.draw_pins()
+        self.check()
+        return self.finish()
+
+    def contacts_wanted(self):
+        """(region, side) -> rows where a path of the region's net puts a contact."""
+        wanted = {}
+        for net, paths in self.drawing.paths.items():
+            for path in paths:
+                for number, (ref, row_index) in enumerate(path):
+                    if row_index == "rail" or not ref.startswith("d"):
+                        continue
+                    index = int(ref[1:])
+                    if index >= len(self.regions):
+                        raise DrawError(f"{self.drawing.name}: path of {net} names {ref}, which does not exist")
+                    y = self.row_y(row_index)
+                    kind = self.side(y)
+                    if self.regions[index].nets.get(kind) == net:
+                        wanted.setdefault((index, kind), set()).add(row_index)
+                    # straps passing over their own diffusion take contacts on the way
+                    if number + 1 < len(path) and path[number + 1][0] == ref:
+                        other = path[number + 1][1]
+                        if other == "rail":
+                            continue
+                        for between in range(min(row_index, other), max(row_index, other) + 1):
+                            side = self.side(self.row_y(between))
+                            if self.regions[index].nets.get(side) == net:
+                                wanted.setdefault((index, side, "passing"), set()).add(between)
+        return wanted
+
+    def region_span(self, index, kind):
+        spans = [self.spans[(column, kind)] for column in (index - 1, index)
+                 if (column, kind) in self.spans]
+        return min(span[0] for span in spans), max(span[1] for span in spans)
+
+    def add_metal(self, net, box):
+        self.net_metal.setdefault(net, db.Region()).insert(box)
+
+    def contact_pad(self, net, x, y, orientation="horizontal"):
+        half = self.cont // 2
+        self.shapes["Cont"].insert(db.Box(x - half, y - half, x + half, y + half))
+        if orientation == "horizontal":
+            self.add_metal(net, db.Box(x - half - self.endcap, y - half, x + half + self.endcap, y + half))
+        else:
+            self.add_metal(net, db.Box(x - half, y - half - self.endcap, x + half, y + half + self.endcap))
+
+    def draw_diffusion(self, wanted):
+        rules = self.rules
+        enclosure = rules.dbu("Cnt.c")
+        half = self.cont // 2
+        count = len(self.drawing.columns)
+        for kind in "np":
+            for column in range(count):
+                if (column, kind) not in self.spans:
+                    continue
+                bottom, top = self.spans[(column, kind)]
+                left = self.regions[column].left
+                right = self.regions[column + 1].right
+                self.shapes["Activ"].insert(db.Box(left, bottom, self.gate_x[column] + self.gate // 2, top))
+                self.shapes["Activ"].insert(db.Box(self.gate_x[column] - self.gate // 2, bottom, right, top))
+            for index, region in enumerate(self.regions):
+                if kind not in region.nets:
+                    continue
+                net = region.nets[kind]
+                bottom, top = self.region_span(index, kind)
+                rows = wanted.get((index, kind), set())
+                passing = wanted.get((index, kind, "passing"), set())
+                for row_index in sorted(rows | passing):
+                    y = self.row_y(row_index)
+                    fits = y - half - enclosure >= bottom and y + half + enclosure <= top
+                    if not fits:
+                        if row_index in rows:
+                            raise DrawError(
+                                f"{self.drawing.name}: Cnt.c: contact of {net} at d{index} row {row_index} "
+                                f"(y {y * DBU:.3f}) does not fit in the {kind}MOS diffusion "
+                                f"y {bottom * DBU:.3f} to {top * DBU:.3f}")
+                        continue
+                    orientation = self.drawing.pads.get(f"d{index}/{row_index}", "horizontal")
+                    self.contact_pad(net, region.centre_x, y, orientation)
+
+    def gate_net(self, column):
+        nets = {device.gate for device in (self.device(column, "n"), self.device(column, "p")) if device}
+        if len(nets) != 1:
+            raise DrawError(f"{self.drawing.name}: column g{column + 1} joins gates of {', '.join(sorted(nets))}")
+        return nets.pop()
+
+    def draw_gates(self):
+        rules = self.rules
+        extension = rules.dbu("Gat.c")
+        half = self.gate // 2
+        count = len(self.drawing.columns)
+        for column in range(count):
+            x = self.gate_x[column]
+            spans = [self.spans[(column, kind)] for kind in "np" if (column, kind) in self.spans]
+            bottom = min(span[0] for span in spans) - extension
+            top = max(span[1] for span in spans) + extension
+            self.shapes["GatPoly"].insert(db.Box(x - half, bottom, x + half, top))
+
+        reached = set()
+        for first, last, row_index in self.drawing.bridges:
+            left, right = int(first[1:]) - 1, int(last[1:]) - 1
+            nets = {self.gate_net(column) for column in range(left, right + 1)}
+            if len(nets) != 1:
+                raise DrawError(f"{self.drawing.name}: bridge {first}-{last} joins gates of several nets")
+            y = self.row_y(row_index)
+            self.shapes["GatPoly"].insert(db.Box(self.gate_x[left] - half, y - self.pad // 2,
+                                                 self.gate_x[right] + half, y + self.pad // 2))
+            reached.update((left, right))
+
+        jog = (self.pad - self.gate) // 2
+        for name, spec in self.drawing.gates.items():
+            column = int(name[1:]) - 1
+            if not 0 <= column < count:
+                raise DrawError(f"{self.drawing.name}: gate {name} does not exist")
+            net = self.gate_net(column)
+            row_index, place = spec[0], spec[1]
+            orientation = spec[2] if len(spec) > 2 else "horizontal"
+            y = self.row_y(row_index)
+            x = self.gate_x[column]
+            if place == "left":
+                x -= jog
+            elif place == "right":
+                x += jog
+            elif isinstance(place, str) and place.startswith("d"):
+                x = self.regions[int(place[1:])].centre_x
+            elif place != "centre":
+                raise DrawError(f"{self.drawing.name}: gate {name} has placement {place!r}")
+            if place in ("left", "right", "centre"):
+                self.shapes["GatPoly"].insert(db.Box(x - self.pad // 2, y - self.pad // 2,
+                                                     x + self.pad // 2, y + self.pad // 2))
+            self.contact_pad(net, x, y, orientation)
+            self.gate_contacts[name] = (x, y)
+            reached.add(column)
+            self.gate_cont.insert(db.Box(x - self.cont // 2, y - self.cont // 2,
+                                         x + self.cont // 2, y + self.cont // 2))
+
+        bridged = {}
+        for first, last, _ in self.drawing.bridges:
+            for column in range(int(first[1:]) - 1, int(last[1:])):
+                bridged[column] = (int(first[1:]) - 1, int(last[1:]) - 1)
+        for column in range(count):
+            group = bridged.get(column, (column, column))
+            if not any(index in reached and f"g{index + 1}" in self.drawing.gates
+                       for index in range(group[0], group[1] + 1)):
+                raise DrawError(f"{self.drawing.name}: gate g{column + 1} ({self.gate_net(column)}) "
+                                f"takes no contact")
+
+    @property
+    def gate_cont(self):
+        if not hasattr(self, "_gate_cont"):
+            self._gate_cont = db.Region()
+        return self._gate_cont
+
+    def point(self, net, ref, row_index):
+        if ref.startswith("d"):
+            x = self.regions[int(ref[1:])].centre_x
+        elif ref.startswith("g"):
+            if ref not in self.gate_contacts:
+                raise DrawError(f"{self.drawing.name}: path of {net} names {ref}, which has no contact")
+            x = self.gate_contacts[ref][0]
+        elif ref.startswith("t"):
+            x = int(ref[1:]) * um(row.SITE)
+        else:
+            raise DrawError(f"{self.drawing.name}: path of {net} names {ref!r}")
+        if row_index == "rail":
+            y = 0 if net == "VSS" else um(row.HEIGHT)
+            if net not in RAILS.values():
+                raise DrawError(f"{self.drawing.name}: only VDD and VSS reach a rail, not {net}")
+        else:
+            y = self.row_y(row_index)
+        return x, y
+
+    def draw_paths(self):
+        half = self.wire // 2
+        for net, paths in self.drawing.paths.items():
+            for path in paths:
+                points = [self.point(net, ref, row_index) for ref, row_index in path]
+                if len(points) == 1:
+                    x, y = points[0]
+                    self.add_metal(net, db.Box(x - half, y - half, x + half, y + half))
+                for (x1, y1), (x2, y2) in zip(points, points[1:]):
+                    if x1 != x2 and y1 != y2:
+                        raise DrawError(f"{self.drawing.name}: path of {net} bends between "
+                                        f"({x1 * DBU:.3f}, {y1 * DBU:.3f}) and ({x2 * DBU:.3f}, {y2 * DBU:.3f})")
+                    self.add_metal(net, db.Box(min(x1, x2) - half, min(y1, y2) - half,
+                                               max(x1, x2) + half, max(y1, y2) + half))
+
+    def draw_pins(self):
+        width, height = row.landing(self.rules)
+        self.labels = {}
+        for net, spec in self.drawing.pins.items():
+            track, row_index = spec[0], spec[1]
+            offset = um(spec[2]) if len(spec) > 2 else 0
+            x = track * um(row.SITE)
+            y = self.row_y(row_index) + offset
+            self.add_metal(net, db.Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2))
+            self.labels[net] = (x, y)
+        ports = [port for port in self.schematic.ports if port not in RAILS.values()]
+        for port in ports:
+            if port not in self.labels:
+                raise DrawError(f"{self.drawing.name}: port {port} has no pin")
+
+    # rule checks on the drawn shapes
+    def fail(self, rule, text):
+        raise DrawError(f"{self.drawing.name}: {rule}: {text}")
+
+    def check(self):
+        rules = self.rules
+        metal = {net: shapes.merged() for net, shapes in self.net_metal.items()}
+        rails = {"VSS": db.Box(0, -um(row.RAIL), self.sites * um(row.SITE), um(row.RAIL)),
+                 "VDD": db.Box(0, um(row.HEIGHT) - um(row.RAIL), self.sites * um(row.SITE),
+                               um(row.HEIGHT) + um(row.RAIL))}
+        for net, box in rails.items():
+            metal.setdefault(net, db.Region()).insert(box)
+            metal[net].merge()
+        nets = sorted(metal)
+
+        # Metal1 width, space, area
+        for net in nets:
+            for pair in metal[net].width_check(rules.dbu("M1.a")).each():
+                self.fail("M1.a", f"{net} is narrower than {rules['M1.a']} um at {box_text(pair.bbox())}")
+            for pair in metal[net].space_check(rules.dbu("M1.b")).each():
+                self.fail("M1.b", f"{net} has a notch under {rules['M1.b']} um at {box_text(pair.bbox())}")
+            for polygon in metal[net].each():
+                if polygon.area() < rules["M1.d"] / DBU / DBU:
+                    self.fail("M1.d", f"{net} piece {box_text(polygon.bbox())} is under {rules['M1.d']} um2")
+            if metal[net].count() != 1:
+                pieces = ", ".join(box_text(polygon.bbox()) for polygon in metal[net].each())
+                self.fail("open", f"Metal1 of {net} is in {metal[net].count()} pieces: {pieces}")
+        for first in range(len(nets)):
+            for second in range(first + 1, len(nets)):
+                a, b = metal[nets[first]], metal[nets[second]]
+                overlap = a & b
+                if not overlap.is_empty() or not a.interacting(b).is_empty():
+                    self.fail("short", f"Metal1 of {nets[first]} and {nets[second]} touch at "
+                                       f"{box_text(a.interacting(b).bbox())}")
+                for pair in a.separation_check(b, rules.dbu("M1.b")).each():
+                    self.fail("M1.b", f"Metal1 of {nets[first]} {box_text(pair.first.bbox())} is under "
+                                      f"{rules['M1.b']} um from {nets[second]} {box_text(pair.second.bbox())}")
+
+        # contacts
+        conts = self.shapes["Cont"]
+        for pair in conts.space_check(rules.dbu("Cnt.b")).each():
+            self.fail("Cnt.b", f"contacts closer than {rules['Cnt.b']} um at {box_text(pair.bbox())}")
+        poly = self.shapes["GatPoly"].merged()
+        activ = self.shapes["Activ"].merged()
+        diffusion_conts = conts - self.gate_cont
+        for pair in diffusion_conts.separation_check(poly, rules.dbu("Cnt.f")).each():
+            self.fail("Cnt.f", f"diffusion contact {box_text(pair.first.bbox())} is under "
+                               f"{rules['Cnt.f']} um from poly")
+        for pair in self.gate_cont.separation_check(activ, rules.dbu("Cnt.e")).each():
+            self.fail("Cnt.e", f"gate contact {box_text(pair.first.bbox())} is under "
+                               f"{rules['Cnt.e']} um from Activ")
+
+        # poly
+        for pair in poly.space_check(rules.dbu("Gat.b")).each():
+            self.fail("Gat.b", f"poly closer than {rules['Gat.b']} um at {box_text(pair.bbox())}")
+        for pair in poly.width_check(rules.dbu("Gat.a")).each():
+            self.fail("Gat.a", f"poly narrower than {rules['Gat.a']} um at {box_text(pair.bbox())}")
+        for pair in poly.separation_check(activ, rules.dbu("Gat.d")).each():
+            self.fail("Gat.d", f"poly {box_text(pair.first.bbox())} is under {rules['Gat.d']} um from Activ")
+        for polygon in poly.each():
+            nets = {self.gate_net(column) for column, x in enumerate(self.gate_x)
+                    if polygon.bbox().contains(db.Point(x, polygon.bbox().center().y))
+                    or not (db.Region(polygon) & db.Region(db.Box(x - 1, 0, x + 1, um(row.HEIGHT)))).is_empty()}
+            if len(nets) > 1:
+                self.fail("short", f"poly {box_text(polygon.bbox())} joins gates of {', '.join(sorted(nets))}")
+
+        # activ
+        for pair in activ.space_check(rules.dbu("Act.b")).each():
+            self.fail("Act.b", f"Activ closer than {rules['Act.b']} um at {box_text(pair.bbox())}")
+        self.metal = metal
+
+    def finish(self):
+        layout, cell = self.layout, self.cell
+        width = row.Template(self.rules).draw(layout, cell, self.sites)
+        for name, shapes in self.shapes.items():
+            cell.shapes(row.layer(layout, name)).insert(shapes.merged())
+        ports = [port for port in self.schematic.ports if port not in RAILS.values()]
+        for net, shapes in self.net_metal.items():
+            cell.shapes(row.layer(layout, "Metal1")).insert(shapes.merged())
+            if net in ports:
+                cell.shapes(row.layer(layout, "Metal1.pin")).insert(shapes.merged())
+                x, y = self.labels[net]
+                cell.shapes(row.layer(layout, "Metal1.text")).insert(db.Text(net, db.Trans(db.Vector(x, y))))
+        merged = db.Region(cell.shapes(row.layer(layout, "Metal1"))).merged()
+        cell.shapes(row.layer(layout, "Metal1")).clear()
+        cell.shapes(row.layer(layout, "Metal1")).insert(merged)
+        try:
+            row.check_margins(layout, cell, self.rules)
+            row.check_landings(layout, cell, ports, self.rules)
+        except row.RowError as error:
+            raise DrawError(str(error)) from None
+        return layout, cell, width
+
+
+def draw(name, cells_dir=None, rules=None):
+    cells_dir = Path(cells_dir) if cells_dir else ROOT / "cells"
+    drawing = load_drawing(cells_dir / f"{name}.draw.py")
+    schematic = spice.read(cells_dir / f"{name}.spice", name)
+    return Generator(drawing, schematic, rules).build()
+
+
+def write(name, out, cells_dir=None, rules=None):
+    layout, cell, _ = draw(name, cells_dir, rules)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    return out
