@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from chord_carry import ROOT, library, lef, spice, stick
+from chord_carry import ROOT, lclayout, library, lef, spice, stick, tech
 from chord_carry.rules import RuleError
 
 
@@ -13,7 +13,6 @@ def layout(name, out):
     if chosen == "drawn":
         return stick.write(name, out)
     if chosen == "lclayout":
-        from chord_carry import lclayout
         return lclayout.build(name, out)
     raise library.LibraryError(f"{name} has no layout yet (method none)")
 
@@ -45,7 +44,8 @@ def main(argv=None):
         else:
             gds = args.gds or ROOT / "build" / "gds" / f"{args.cell}.gds"
             abstract(args.cell, gds, args.out or ROOT / "build" / "lef" / f"{args.cell}.lef")
-    except (library.LibraryError, stick.DrawError, spice.SpiceError, lef.LefError, RuleError) as error:
+    except (library.LibraryError, stick.DrawError, spice.SpiceError, lef.LefError, RuleError,
+            lclayout.LayoutError, tech("row").RowError) as error:
         print(f"{args.step}: {error}", file=sys.stderr)
         return 1
     return 0

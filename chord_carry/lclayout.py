@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import time
 from dataclasses import dataclass
@@ -68,8 +69,8 @@ class Run:
 
 
 def run(schematic, folder, name=None, attempts=ATTEMPTS, iterations=ROUTE_ITERATIONS,
-        timeout=TIMEOUT):
-    """One lclayout run in folder; a time-out is a failure."""
+        timeout=TIMEOUT, placement=None):
+    """One lclayout run in folder; a time-out is a failure. A stored placement is reused."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "netlist.spice"
@@ -77,6 +78,8 @@ def run(schematic, folder, name=None, attempts=ATTEMPTS, iterations=ROUTE_ITERAT
     result = Run(subckt.name, folder)
     for stale in (result.gds, result.placement, folder / "lclayout.log"):
         stale.unlink(missing_ok=True)
+    if placement is not None:
+        shutil.copyfile(placement, result.placement)
 
     command = venv() / "bin" / "lclayout"
     if not command.exists():
@@ -258,3 +261,17 @@ def complete_metal(layout, cell, rules, width, pins):
              db.Box(box.left - grow_x, box.bottom, box.right, box.top),
              db.Box(box.left, box.bottom, box.right + grow_x, box.top)],
             db.Region(polygon), f"the Metal1 area of {box}")
+
+
+def build(name, out, cells_dir=None):
+    """A cell of method lclayout, rebuilt from its stored placement."""
+    cells_dir = Path(cells_dir) if cells_dir else ROOT / "cells"
+    schematic = cells_dir / f"{name}.spice"
+    folder = ROOT / "build" / "lclayout" / name
+    result = run(schematic, folder, name, placement=cells_dir / f"{name}.place.json")
+    if result.error or not (result.routed and result.lvs):
+        raise LayoutError(f"{name}: lclayout did not rebuild the stored placement: "
+                          f"{result.error or 'no routing or LVS success in its log'}")
+    pins = [port for port in spice.read(schematic, name).ports if port not in ("VDD", "VSS")]
+    adopt(result.gds, pins, out)
+    return out

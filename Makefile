@@ -1,0 +1,60 @@
+export PDK := ihp-sg13g2
+ifndef PDK_ROOT
+$(error PDK_ROOT must point at the folder that holds ihp-sg13g2)
+endif
+
+PYTHON := .venv/bin/python
+LCLAYOUT_VENV := .venv-lclayout
+CONFIG := signoff/chord_carry.toml
+
+# cells with a layout method, from the one table
+CELLS := $(shell python3 -c 'import tomllib; cells = tomllib.load(open("cells/library.toml", "rb"))["cell"]; print(" ".join(name for name, cell in cells.items() if cell["method"] != "none"))')
+SOURCES := $(wildcard chord_carry/*.py) tech/row.py cells/library.toml
+
+.PHONY: all layout lef extract views test pytest signoff lclayout-trial clean
+.SECONDEXPANSION:
+
+all: layout lef
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+lef: $(CELLS:%=build/lef/%.lef)
+
+build/gds/%.gds: cells/%.spice $(SOURCES) $$(wildcard cells/$$*.draw.py cells/$$*.place.json) \
+		| .venv/ready $$(if $$(wildcard cells/$$*.place.json),$(LCLAYOUT_VENV)/ready)
+	$(PYTHON) -m chord_carry.build layout $* --out $@
+
+build/lef/%.lef: build/gds/%.gds | .venv/ready
+	$(PYTHON) -m chord_carry.build lef $* --gds $< --out $@
+
+extract: layout
+	signoff extract $(CONFIG) $(CELLS)
+
+# copies the rebuilt abstracts over the committed ones
+views: lef
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+test: pytest signoff
+
+pytest: all | .venv/ready $(LCLAYOUT_VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+lclayout-trial: | .venv/ready $(LCLAYOUT_VENV)/ready
+	LCLAYOUT_VENV=$(LCLAYOUT_VENV) $(PYTHON) -m chord_carry.trial
+
+.venv/ready: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e '.[test]'
+	touch $@
+
+# lclayout 0.0.18 needs klayout 0.28; under 0.30 its notch filling stops
+$(LCLAYOUT_VENV)/ready:
+	python3 -m venv $(LCLAYOUT_VENV)
+	$(LCLAYOUT_VENV)/bin/pip install -q lclayout==0.0.18 klayout==0.28.17.post1
+	touch $@
+
+clean:
+	rm -rf build
