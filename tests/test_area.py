@@ -1,0 +1,65 @@
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from chord_carry import ROOT, library, tech
+
+row = tech("row")
+
+
+def area_limits():
+    limits = tomllib.loads((ROOT / "signoff" / "chord_carry.limits.toml").read_text())
+    return {spec["figure"].split(".")[0]: spec["max"] for spec in limits["spec"]
+            if spec["figure"].endswith(".area_um2") and not spec.get("stretch")}
+
+
+def boundary_area(path, name):
+    if not path.exists():
+        pytest.fail(f"{path} is missing; run make first")
+    layout = db.Layout()
+    layout.read(str(path))
+    box = row.region(layout, layout.cell(name), "prBoundary").bbox()
+    if box.empty():
+        pytest.fail(f"{name} has no prBoundary")
+    return box.width() * box.height() * 1e-6
+
+
+# signoff measures a row cell by the bounding box of every layer (a pending 'tool:' row),
+# so the boundary area is held to the specification's limit here
+def test_drawn_cells_meet_their_area_limit():
+    limits = area_limits()
+    checked = 0
+    for name, entry in library.load()["cell"].items():
+        if entry["method"] == "none":
+            continue
+        area = boundary_area(ROOT / "build" / "gds" / f"{name}.gds", name)
+        assert area <= limits[name], f"{name}: {area:.2f} um2 over {limits[name]} um2"
+        checked += 1
+    assert checked
+
+
+def test_boundary_area_of_eight_sites(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("cc_probe_1")
+    row.Template().draw(layout, cell, 8)
+    path = tmp_path / "probe.gds"
+    layout.write(str(path))
+    assert boundary_area(path, "cc_probe_1") == pytest.approx(3.84 * 3.78, abs=1e-6)
+
+
+@pytest.mark.parametrize("sites, passes", [(10, True), (11, False)])
+def test_majority_limit_by_sites(tmp_path, sites, passes):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("cc_probe_1")
+    row.Template().draw(layout, cell, sites)
+    path = tmp_path / "probe.gds"
+    layout.write(str(path))
+    assert (boundary_area(path, "cc_probe_1") <= area_limits()["cc_maj3_1"]) is passes
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="is missing"):
+        boundary_area(tmp_path / "cc_maj3_1.gds", "cc_maj3_1")

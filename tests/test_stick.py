@@ -1,0 +1,99 @@
+import shutil
+
+import pytest
+
+from chord_carry import ROOT, library, stick
+
+CELLS = ROOT / "cells"
+
+
+def copy_cell(tmp_path, name="cc_maj3_1"):
+    for suffix in (".spice", ".draw.py"):
+        shutil.copy(CELLS / f"{name}{suffix}", tmp_path / f"{name}{suffix}")
+    return tmp_path
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path.name}"
+    path.write_text(text.replace(old, new))
+
+
+def test_majority_draws_in_eight_sites():
+    layout, cell, width = stick.draw("cc_maj3_1")
+    assert width == 8 * 480
+    assert cell.name == "cc_maj3_1"
+
+
+def test_device_missing_from_schematic_fails(tmp_path):
+    folder = copy_cell(tmp_path)
+    edit(folder / "cc_maj3_1.draw.py", '("XMN6", "XMP6")', '("XMN7", "XMP6")')
+    with pytest.raises(stick.DrawError, match="device XMN7 of column g6 is not in the schematic"):
+        stick.draw("cc_maj3_1", folder)
+
+
+def test_schematic_device_left_out_fails(tmp_path):
+    folder = copy_cell(tmp_path)
+    edit(folder / "cc_maj3_1.draw.py", '("XMN6", "XMP6")', '("XMN6", None)')
+    with pytest.raises(stick.DrawError, match="schematic devices XMP6 are not drawn"):
+        stick.draw("cc_maj3_1", folder)
+
+
+def test_metal_closer_than_space_rule_is_refused(tmp_path):
+    # without the extra room the output strap comes within M1.b of the inverter's gate contact
+    folder = copy_cell(tmp_path)
+    edit(folder / "cc_maj3_1.draw.py", '"d6": 0.135', '"d6": 0.1')
+    with pytest.raises(stick.DrawError, match=r"M1\.b: Metal1 of X .* is under 0.18 um from z"):
+        stick.draw("cc_maj3_1", folder)
+
+
+def narrow_nmos(folder, width):
+    path = folder / "cc_maj3_1.spice"
+    path.write_text(path.read_text().replace("sg13_lv_nmos w=0.74u", f"sg13_lv_nmos w={width}u"))
+
+
+def test_narrowed_finger_is_refused(tmp_path):
+    # the z wire on row 1 needs an NMOS finger of 0.65 um
+    folder = copy_cell(tmp_path)
+    narrow_nmos(folder, 0.64)
+    with pytest.raises(stick.DrawError, match=r"Cnt\.c: contact of z at d3 row 1"):
+        stick.draw("cc_maj3_1", folder)
+
+
+def test_finger_just_wide_enough_draws(tmp_path):
+    folder = copy_cell(tmp_path)
+    narrow_nmos(folder, 0.65)
+    stick.draw("cc_maj3_1", folder)
+
+
+def test_port_without_pin_fails(tmp_path):
+    folder = copy_cell(tmp_path)
+    edit(folder / "cc_maj3_1.draw.py", '    "C": (4, 3, -0.03),\n', "")
+    with pytest.raises(stick.DrawError, match="port C has no pin"):
+        stick.draw("cc_maj3_1", folder)
+
+
+def test_missing_drawing_fails(tmp_path):
+    shutil.copy(CELLS / "cc_maj3_1.spice", tmp_path / "cc_maj3_1.spice")
+    with pytest.raises(stick.DrawError, match="is missing"):
+        stick.draw("cc_maj3_1", tmp_path)
+
+
+def test_gate_without_contact_fails(tmp_path):
+    folder = copy_cell(tmp_path)
+    edit(folder / "cc_maj3_1.draw.py", '    "g4": (3, "left"),\n', "")
+    with pytest.raises(stick.DrawError, match=r"gate g4 \(C\) takes no contact"):
+        stick.draw("cc_maj3_1", folder)
+
+
+def test_placement_and_drawing_both_fail_the_build(tmp_path):
+    folder = copy_cell(tmp_path)
+    (folder / "cc_maj3_1.place.json").write_text("{}")
+    with pytest.raises(library.LibraryError, match="both cc_maj3_1.place.json and cc_maj3_1.draw.py"):
+        library.method("cc_maj3_1", folder)
+
+
+def test_method_needs_its_file(tmp_path):
+    shutil.copy(CELLS / "cc_maj3_1.spice", tmp_path / "cc_maj3_1.spice")
+    with pytest.raises(library.LibraryError, match="drawn in library.toml but cc_maj3_1.draw.py is missing"):
+        library.method("cc_maj3_1", tmp_path)
