@@ -41,7 +41,7 @@ Findings of the design review
      - Module 1 with a sum inverter and an AND is 18 transistors and needs three diffusion strips in the NMOS row. At the contacted gate pitch it takes 12 sites (21.77 um\ :sup:`2`), over the 21.3 um\ :sup:`2` limit.
      - high
      - cc_ha_1 is the static 14-transistor adder, S = NOR(NOR(A, B), A & B). The area rows of all cells were recounted at the gate pitch and diffusion breaks that each circuit needs, in whole sites.
-     - The area rows (CELL.area_um2) of the locked specification. The cc_maj3_1 row is checked by every ``signoff run``, and the rows of the other cells are checked once those cells are built.
+     - The area rows (CELL.area_um2) of the locked specification. ``signoff run`` measures a row cell by the bounding box of every layer, NWell and rail overhang included, so the cc_maj3_1 row stands on the pending list as a 'tool:' row, and tests/test_area.py holds the boundary area of every drawn cell to its row. The rows of the other cells are checked once those cells are built.
    * - R5
      - The 992-transition compressor bench does not fit the sign-off budget.
      - 993 vectors of 2 ns with the cell, two kit adder compositions and ten drivers and loads take about 12 CPU minutes per corner, most of the sign-off stage.
