@@ -36,17 +36,13 @@ def box_text(box):
 
 @dataclass
 class Region:
-    """A diffusion region between gate columns (or at an end)."""
+    """A diffusion region between gate columns (or at an end), in dbu."""
     index: int
     nets: dict = field(default_factory=dict)
-    contacted: dict = field(default_factory=dict)
     extra: int = 0
     left: int = 0
     right: int = 0
-
-    @property
-    def centre(self):
-        return (self.left + self.right) // 2
+    centre_x: int = 0
 
 
 @dataclass
@@ -140,11 +136,10 @@ class Generator:
                 ends = [device.drain, device.source]
                 left = nets[column]
                 if left is None:
+                    # the end that the next device shares goes right
                     after = self.device(column + 1, kind) if column + 1 < count else None
                     shared = [net for net in ends if after and net in (after.drain, after.source)]
-                    left = ends[1] if shared and shared[0] == ends[0] else ends[0]
-                    if shared and shared[0] == ends[1]:
-                        left = ends[0]
+                    left = ends[0] if not shared or shared[0] == ends[1] else ends[1]
                 if left not in ends:
                     raise DrawError(f"{self.drawing.name}: {device.name} shares no diffusion with its "
                                     f"left neighbour (net {left}); diffusion breaks are not drawn")
@@ -190,7 +185,6 @@ class Generator:
         self.gate_x = []
         for index, region in enumerate(self.regions):
             contacted = any(wanted.get((index, kind)) for kind in "np")
-            region.contacted = contacted
             if index == 0 or index == count:
                 width = end_width
             else:
@@ -218,6 +212,7 @@ class Generator:
         self.shapes = {name: db.Region() for name in ("Activ", "GatPoly", "Cont", "Metal1")}
         self.net_metal = {}
         self.gate_contacts = {}
+        self.gate_cont = db.Region()
         self.draw_diffusion(wanted)
         self.draw_gates()
         self.draw_paths()
@@ -368,12 +363,6 @@ class Generator:
                 raise DrawError(f"{self.drawing.name}: gate g{column + 1} ({self.gate_net(column)}) "
                                 f"takes no contact")
 
-    @property
-    def gate_cont(self):
-        if not hasattr(self, "_gate_cont"):
-            self._gate_cont = db.Region()
-        return self._gate_cont
-
     def point(self, net, ref, row_index):
         if ref.startswith("d"):
             x = self.regions[int(ref[1:])].centre_x
@@ -484,8 +473,7 @@ class Generator:
             self.fail("Gat.d", f"poly {box_text(pair.first.bbox())} is under {rules['Gat.d']} um from Activ")
         for polygon in poly.each():
             nets = {self.gate_net(column) for column, x in enumerate(self.gate_x)
-                    if polygon.bbox().contains(db.Point(x, polygon.bbox().center().y))
-                    or not (db.Region(polygon) & db.Region(db.Box(x - 1, 0, x + 1, um(row.HEIGHT)))).is_empty()}
+                    if not (db.Region(polygon) & db.Region(db.Box(x - 1, 0, x + 1, um(row.HEIGHT)))).is_empty()}
             if len(nets) > 1:
                 self.fail("short", f"poly {box_text(polygon.bbox())} joins gates of {', '.join(sorted(nets))}")
 
