@@ -1,63 +1,33 @@
-"""lclayout technology file for IHP SG13G2 (lclayout 0.0.18).
+# lclayout 0.0.18 technology file for IHP SG13G2; CHORD_CARRY_RULES and
+# CHORD_CARRY_KIT point it at another rule file or kit for the tests
 
-Rule values are read from the kit's sg13g2_tech_default.json each time
-lclayout loads this file. CHORD_CARRY_RULES and CHORD_CARRY_KIT name another
-rule file or kit, which the tests use.
-"""
-
-import json
+import importlib.util
+import inspect
 import os
+from pathlib import Path
 
 from lclayout.layout.layers import *  # noqa: F403
 from lclayout.writer.gds_writer import GdsWriter
 from lclayout.writer.lef_writer import LefWriter
 
-KIT = "ihp-sg13g2"
+
+def rules_module():
+    # lclayout runs this file without __file__ and in a venv without the package,
+    # so the rule reader is loaded by path from beside this file
+    here = Path(inspect.currentframe().f_code.co_filename).resolve().parent
+    spec = importlib.util.spec_from_file_location("chord_carry_rules", here.parent / "chord_carry" / "rules.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
-class RuleError(Exception):
-    pass
-
-
-def rule_file():
-    kit = os.environ.get("CHORD_CARRY_KIT", KIT)
-    if kit != KIT:
-        raise RuleError(f"unknown kit {kit!r}: only {KIT} is supported")
-    if os.environ.get("CHORD_CARRY_RULES"):
-        return os.environ["CHORD_CARRY_RULES"]
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuleError("PDK_ROOT is not set")
-    return os.path.join(root, kit, "libs.tech", "klayout", "tech", "drc", "rule_decks",
-                        "sg13g2_tech_default.json")
-
-
-def read_rules(path):
-    try:
-        with open(path) as stream:
-            data = json.load(stream)
-    except FileNotFoundError:
-        raise RuleError(f"rule file {path} is missing") from None
-    except json.JSONDecodeError as error:
-        raise RuleError(f"rule file {path} is not JSON: {error}") from None
-    if not isinstance(data, dict) or not isinstance(data.get("drc_rules"), dict):
-        raise RuleError(f"rule file {path} has no drc_rules table")
-    return data["drc_rules"]
-
-
-RULE_FILE = rule_file()
-RULES = read_rules(RULE_FILE)
+rules = rules_module()
+RULES = rules.Rules(os.environ.get("CHORD_CARRY_RULES"), os.environ.get("CHORD_CARRY_KIT", rules.KIT))
 
 
 def rule(name):
     """A rule value in nm, by the deck's name (M1.b)."""
-    key = name.replace(".", "_")
-    if key not in RULES:
-        raise RuleError(f"rule {name} is missing from {RULE_FILE}")
-    value = RULES[key]
-    if not isinstance(value, (int, float)):
-        raise RuleError(f"rule {name} in {RULE_FILE} is not a number: {value!r}")
-    return round(value * 1000)
+    return RULES.dbu(name)
 
 
 db_unit = 1e-9
@@ -76,10 +46,10 @@ GRID_Y = 420
 
 contacted_pitch = rule("Gat.a") + 2 * rule("Cnt.f") + rule("Cnt.a")
 if GATE_PITCH < contacted_pitch:
-    raise RuleError(f"gate pitch {GATE_PITCH} nm is below the contacted pitch "
+    raise rules.RuleError(f"gate pitch {GATE_PITCH} nm is below the contacted pitch "
                     f"{contacted_pitch} nm (Gat.a + 2 Cnt.f + Cnt.a)")
 if GRID_X < rule("M1.a") + rule("M1.b") or GRID_Y < rule("M1.a") + rule("M1.b"):
-    raise RuleError("Metal1 grid is below M1.a + M1.b")
+    raise rules.RuleError("Metal1 grid is below M1.a + M1.b")
 
 transistor_channel_width_sizing = 1.0
 
