@@ -157,7 +157,7 @@ The state below is from ``signoff run signoff/chord_carry.toml``, whose verdict 
      - No violation. Density rules were not run on the cell, and antenna rules are not run.
    * - abutment
      - pass
-     - No violation on 31 side-by-side junctions in 7 rows, with the kit cells that the library lists.
+     - No violation on 339 side-by-side junctions in 23 rows, beside every cell of the kit.
    * - lvs
      - pass
      - 12 devices and 6 ports match, and the port order is that of the LEF's pins.

@@ -65,7 +65,7 @@ Findings of the design review
      - sg13g2_and2_1 holds a 0.5 um wide strap 0.125 um from its right side over y 2.14 to 3.16. Metal1 of ours at 0.09 um from the side leaves 0.215 um over that 1.02 um run, under M1.e.
      - medium
      - Inner Metal1 keeps 0.115 um from the sides, and 0.13 um where it is wider than 0.3 um (EDGE_M1 and EDGE_M1_WIDE of the row template). The narrow margin was 0.11 um until the second review (case 2 below).
-     - The abutment check of ``signoff run`` with the kit cells that library.abuts names, and tests/test_kit_margins.py against every kit cell (case 2 below).
+     - The abutment check of ``signoff run``, whose library.abuts names every cell of the kit, and tests/test_kit_margins.py (case 2 below).
    * - R9
      - repair_design swaps equivalent adders, so the routed block can lose a cell.
      - cc_fa_1, cc_fa_2 and cc_fa28_1 share pins and function. repair_design picks each adder again by load, and cc_fa28_1 can vanish from the block.
@@ -125,7 +125,7 @@ The four cases of the second review (issue 8) are listed below with what the pro
    * - 2
      - Narrow Metal1 at the cell edge breaks M1.e beside a kit cell's wide strap.
      - Narrow Metal1 of ours at 0.11 um from the side, beside kit Metal1 wider than 0.3 um at 0.105 um from the kit cell's side, leaves 0.215 um. The abutment check names only the kit cells that the block uses.
-     - The row template keeps all inner Metal1 at least 0.115 um from the sides, and 0.13 um where it is wider than 0.3 um. Its margin check refuses a cell that comes closer. tests/test_kit_margins.py checks both margins against every cell of the kit.
+     - The row template keeps all inner Metal1 at least 0.115 um from the sides, and 0.13 um where it is wider than 0.3 um. Its margin check refuses a cell that comes closer. tests/test_kit_margins.py checks both margins against every cell of the kit, and library.abuts of the sign-off names all 84 kit cells, not only those of the multiplier.
      - ``pytest tests/test_kit_margins.py``
    * - 3
      - Kit ratios were taken against needlessly poor kit compositions.
@@ -178,4 +178,4 @@ Mirroring a cell in x swaps its sides, so every side faces our cells in some pla
 
 The case as stated does not arise with the present kit cells. The piece at 0.105 um is wide over 0.555 um of height only, under the parallel run at which M1.e applies, and the strap of sg13g2_and2_1 that is wide over 1.02 um lies 0.125 um from the right side. The wider margin is kept because it meets M1.e against the nearest kit Metal1 whatever the run.
 
-tests/test_kit_margins.py abuts probe cells with every kit cell, ours to the left and to the right, with the kit cell as drawn and mirrored in x. A probe holds one strap from rail to rail, either M1.a wide at EDGE_M1 or 0.5 um wide at EDGE_M1_WIDE, and the margins are read from the row template. M1.b and M1.e are checked as the kit deck checks them, with the rule values read from the kit, and only violations across the cell boundary count. Both probes pass against all 84 cells (``pytest tests/test_kit_margins.py``), and the test also holds the least-distance bound above. The abutment check of ``signoff run`` still names only the cells in library.abuts.
+tests/test_kit_margins.py abuts probe cells with every kit cell, ours to the left and to the right, with the kit cell as drawn and mirrored in x. A probe holds one strap from rail to rail, either M1.a wide at EDGE_M1 or 0.5 um wide at EDGE_M1_WIDE, and the margins are read from the row template. M1.b and M1.e are checked as the kit deck checks them, with the rule values read from the kit, and only violations across the cell boundary count. Both probes pass against all 84 cells (``pytest tests/test_kit_margins.py``), and the test also holds the least-distance bound above. The abutment check of ``signoff run`` places cc_maj3_1 beside all 84 kit cells as well (339 side-by-side junctions in 23 rows, no violation, in ``signoff run signoff/chord_carry.toml --only abutment``).
