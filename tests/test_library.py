@@ -98,3 +98,57 @@ def test_schematic_widths_in_um():
     assert schematic.device("XMN1").w == 0.74
     assert schematic.device("XMP1").w == 1.12
     assert schematic.device("XMP1").l == 0.13
+
+
+KIT_LOGIC = {
+    "sg13g2_inv_1": lambda p: {"Y": 1 - p["A"]},
+    "sg13g2_inv_2": lambda p: {"Y": 1 - p["A"]},
+    "sg13g2_and2_1": lambda p: {"X": p["A"] & p["B"]},
+    "sg13g2_nand2_1": lambda p: {"Y": 1 - (p["A"] & p["B"])},
+    "sg13g2_xor2_1": lambda p: {"X": p["A"] ^ p["B"]},
+    "sg13g2_xnor2_1": lambda p: {"Y": 1 - (p["A"] ^ p["B"])},
+    "sg13g2_o21ai_1": lambda p: {"Y": 1 - ((p["A1"] | p["A2"]) & p["B1"])},
+    "sg13g2_a22oi_1": lambda p: {"Y": 1 - ((p["A1"] & p["A2"]) | (p["B1"] & p["B2"]))},
+}
+
+
+def evaluate(function, values):
+    return eval(function.replace("!", "1^"), {}, dict(values)) & 1
+
+
+def simulate(lines, values):
+    nets = dict(values)
+    pending = list(lines)
+    while pending:
+        for line in pending:
+            cell, *connections = line.split()
+            named = dict(connection.split("=") for connection in connections)
+            inputs = {pin: net for pin, net in named.items() if pin in ("A", "B", "A1", "A2", "B1", "B2")}
+            if all(net in nets for net in inputs.values()):
+                outputs = KIT_LOGIC[cell]({pin: nets[net] for pin, net in inputs.items()})
+                nets.update({named[pin]: value for pin, value in outputs.items()})
+                pending.remove(line)
+                break
+        else:
+            raise AssertionError(f"kit composition does not settle: {pending}")
+    return nets
+
+
+@pytest.mark.parametrize("name", list(library.load()["cell"]))
+def test_kit_composition_computes_the_cell_function(name):
+    entry = library.cell(name)
+    inputs = library.inputs(name)
+    for number in range(2 ** len(inputs)):
+        values = {pin: (number >> index) & 1 for index, pin in enumerate(inputs)}
+        nets = simulate(entry["kit"], values)
+        for output, function in entry["functions"].items():
+            assert nets[output] == evaluate(function, values), f"{name}.{output} at {values}"
+
+
+def test_wrong_composition_is_caught():
+    # C and B exchanged on the o21ai: wrong at A=1, B=0, C=1
+    swapped = ["sg13g2_nand2_1 Y=ab A=A B=B", "sg13g2_o21ai_1 Y=abc A1=A A2=C B1=B",
+               "sg13g2_nand2_1 Y=X A=ab B=abc"]
+    values = {"A": 1, "B": 0, "C": 1}
+    assert simulate(library.cell("cc_maj3_1")["kit"], values)["X"] == 1
+    assert simulate(swapped, values)["X"] == 0
