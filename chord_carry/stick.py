@@ -26,8 +26,7 @@ class DrawError(Exception):
     pass
 
 
-def um(value):
-    return round(value / DBU)
+um = row.um
 
 
 def box_text(box):
