@@ -9,7 +9,7 @@ CONFIG := signoff/chord_carry.toml
 
 # cells with a layout method, from the one table
 CELLS := $(shell python3 -c 'import tomllib; cells = tomllib.load(open("cells/library.toml", "rb"))["cell"]; print(" ".join(name for name, cell in cells.items() if cell["method"] != "none"))')
-SOURCES := $(wildcard chord_carry/*.py) tech/row.py cells/library.toml
+SOURCES := $(wildcard chord_carry/*.py tech/*.py) cells/library.toml
 
 .PHONY: all layout lef extract views test pytest signoff lclayout-trial clean
 .SECONDEXPANSION:

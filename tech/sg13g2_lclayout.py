@@ -47,7 +47,7 @@ GRID_Y = 420
 contacted_pitch = rule("Gat.a") + 2 * rule("Cnt.f") + rule("Cnt.a")
 if GATE_PITCH < contacted_pitch:
     raise rules.RuleError(f"gate pitch {GATE_PITCH} nm is below the contacted pitch "
-                    f"{contacted_pitch} nm (Gat.a + 2 Cnt.f + Cnt.a)")
+                          f"{contacted_pitch} nm (Gat.a + 2 Cnt.f + Cnt.a)")
 if GRID_X < rule("M1.a") + rule("M1.b") or GRID_Y < rule("M1.a") + rule("M1.b"):
     raise rules.RuleError("Metal1 grid is below M1.a + M1.b")
 
