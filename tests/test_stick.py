@@ -97,3 +97,13 @@ def test_method_needs_its_file(tmp_path):
     shutil.copy(CELLS / "cc_maj3_1.spice", tmp_path / "cc_maj3_1.spice")
     with pytest.raises(library.LibraryError, match="drawn in library.toml but cc_maj3_1.draw.py is missing"):
         library.method("cc_maj3_1", tmp_path)
+
+
+# the A bridge moved onto the NMOS Activ: its poly bends on Activ (Gat.f) and
+# g1's contact on row 3 is left on no poly (Cnt.g); the kit deck reports both
+@pytest.mark.xfail(strict=True, reason="listed miss library:miss:generator_bridge_on_activ")
+def test_bridge_on_activ_is_refused(tmp_path):
+    folder = copy_cell(tmp_path)
+    edit(folder / "cc_maj3_1.draw.py", '("g1", "g2", 3)', '("g1", "g2", 2)')
+    with pytest.raises(stick.DrawError, match=r"Gat\.f: poly .* touches Activ outside a gate"):
+        stick.draw("cc_maj3_1", folder)
