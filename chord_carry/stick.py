@@ -456,6 +456,20 @@ class Generator:
         poly = self.shapes["GatPoly"].merged()
         activ = self.shapes["Activ"].merged()
         diffusion_conts = conts - self.gate_cont
+
+        # poly on Activ only as a straight gate, contacts on Activ or GatPoly.
+        # Gat.d measures gaps between shapes, so overlap must be caught here.
+        columns = db.Region()
+        for x in self.gate_x:
+            columns.insert(db.Box(x - self.gate // 2, -um(row.RAIL), x + self.gate // 2,
+                                  um(row.HEIGHT + row.RAIL)))
+        for polygon in (poly - columns).interacting(activ).each():
+            self.fail("Gat.f", f"poly {box_text(polygon.bbox())} touches Activ outside a gate column")
+        for contact in (self.gate_cont - poly).each():
+            self.fail("Cnt.g", f"gate contact {box_text(contact.bbox())} does not land on GatPoly")
+        for contact in (diffusion_conts - activ).each():
+            self.fail("Cnt.g", f"diffusion contact {box_text(contact.bbox())} does not land on Activ")
+
         for pair in diffusion_conts.separation_check(poly, rules.dbu("Cnt.f")).each():
             self.fail("Cnt.f", f"diffusion contact {box_text(pair.first.bbox())} is under "
                                f"{rules['Cnt.f']} um from poly")

@@ -99,11 +99,33 @@ def test_method_needs_its_file(tmp_path):
         library.method("cc_maj3_1", tmp_path)
 
 
+
+def move_bridge(folder, row_index):
+    edit(folder / "cc_maj3_1.draw.py", '("g1", "g2", 3)', f'("g1", "g2", {row_index})')
+
+
 # the A bridge moved onto the NMOS Activ: its poly bends on Activ (Gat.f) and
 # g1's contact on row 3 is left on no poly (Cnt.g); the kit deck reports both
-@pytest.mark.xfail(strict=True, reason="listed miss library:miss:generator_bridge_on_activ")
 def test_bridge_on_activ_is_refused(tmp_path):
     folder = copy_cell(tmp_path)
-    edit(folder / "cc_maj3_1.draw.py", '("g1", "g2", 3)', '("g1", "g2", 2)')
-    with pytest.raises(stick.DrawError, match=r"Gat\.f: poly .* touches Activ outside a gate"):
+    move_bridge(folder, 2)
+    with pytest.raises(stick.DrawError, match=r"Gat\.f: poly .* touches Activ outside a gate column"):
+        stick.draw("cc_maj3_1", folder)
+
+
+# row 2's bridge pad reaches y 1.17, the top of a 0.69 um NMOS finger; 10 nm
+# lower the poly clears the Activ and only g1's contact left on row 3 is refused
+@pytest.mark.parametrize("width, rule", [(0.69, r"Gat\.f: poly"), (0.68, r"Cnt\.g: gate contact")])
+def test_bridge_touching_activ_is_refused(tmp_path, width, rule):
+    folder = copy_cell(tmp_path)
+    narrow_nmos(folder, width)
+    move_bridge(folder, 2)
+    with pytest.raises(stick.DrawError, match=rule):
+        stick.draw("cc_maj3_1", folder)
+
+
+def test_gate_contact_off_poly_is_refused(tmp_path):
+    folder = copy_cell(tmp_path)
+    move_bridge(folder, 4)
+    with pytest.raises(stick.DrawError, match=r"Cnt\.g: gate contact \(0\.690, 1\.580; .* does not land on GatPoly"):
         stick.draw("cc_maj3_1", folder)
