@@ -22,6 +22,7 @@ MODEL_NAMES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 ATTEMPTS = 3
 ROUTE_ITERATIONS = 200
 TIMEOUT = 60
+HASH_SEED = "0"
 
 
 class LayoutError(Exception):
@@ -54,10 +55,6 @@ class Run:
     lvs: bool = False
     error: str = ""
     seconds: float = 0.0
-    legal: bool = False
-    sites: int = 0
-    note: str = ""
-    copied: Path = None
 
     @property
     def gds(self):
@@ -69,7 +66,7 @@ class Run:
 
 
 def run(schematic, folder, name=None, attempts=ATTEMPTS, iterations=ROUTE_ITERATIONS,
-        timeout=TIMEOUT, placement=None):
+        timeout=TIMEOUT, placement=None, placer=None):
     """One lclayout run in folder; a time-out is a failure. A stored placement is reused."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -89,8 +86,12 @@ def run(schematic, folder, name=None, attempts=ATTEMPTS, iterations=ROUTE_ITERAT
                  "--placement-file", str(result.placement),
                  "--place-max-candidates", str(attempts), "--route-max-iter", str(iterations),
                  "--log", str(folder / "lclayout.log")]
+    if placer:
+        arguments += ["--placer", placer]
+    # the string hash seed is fixed, yet lclayout's hierarchical placer and its
+    # router still vary from run to run
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1",
-                       OPENBLAS_NUM_THREADS="1")
+                       OPENBLAS_NUM_THREADS="1", PYTHONHASHSEED=HASH_SEED)
     start = time.monotonic()
     try:
         process = subprocess.run(arguments, capture_output=True, text=True, timeout=timeout,
@@ -182,9 +183,43 @@ def adopt(gds, signal_pins, output, rules=None):
 
     row.check_margins(layout, cell, rules)
     row.check_landings(layout, cell, signal_pins, rules)
+    check_taps(layout, cell, rules)
+    check_grid(layout, cell, rules)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
     return count
+
+
+def on_grid(box, grid):
+    """The box grown outwards to the drawing grid."""
+    return db.Box(box.left // grid * grid, box.bottom // grid * grid,
+                  -(-box.right // grid) * grid, -(-box.top // grid) * grid)
+
+
+def check_grid(layout, cell, rules):
+    """Every polygon vertex on the drawing grid of the kit's Offgrid checks."""
+    grid = rules.dbu("grid")
+    for index in layout.layer_indexes():
+        marks = db.Region(cell.begin_shapes_rec(index)).grid_check(grid, grid)
+        if not marks.is_empty():
+            spot = marks.bbox().p1
+            raise tech("row").RowError(
+                f"{cell.name}: layer {layout.get_info(index)} leaves the {grid} nm grid "
+                f"at ({spot.x}, {spot.y})")
+
+
+def check_taps(layout, cell, rules):
+    """GatPoly keeps Gat.d from the tap Activ, which check_margins leaves out with the rails."""
+    row = tech("row")
+    width = row.region(layout, cell, "prBoundary").bbox().right
+    tap = row.um(row.TAP)
+    bands = db.Region()
+    for centre in (0, row.um(row.HEIGHT)):
+        bands.insert(db.Box(0, centre - tap, width, centre + tap))
+    taps = row.region(layout, cell, "Activ") & bands
+    near = row.region(layout, cell, "GatPoly").overlapping(taps.sized(rules.dbu("Gat.d")))
+    if not near.is_empty():
+        raise row.RowError(f"{cell.name}: GatPoly {near.bbox()} is closer than Gat.d to a tap")
 
 
 def complete_metal(layout, cell, rules, width, pins):
@@ -192,6 +227,7 @@ def complete_metal(layout, cell, rules, width, pins):
     row = tech("row")
     name = cell.name
     target = cell.shapes(row.layer(layout, "Metal1"))
+    grid = rules.dbu("grid")
     space = rules.dbu("M1.b")
     cap = rules.dbu("M1.c1")
     low = row.um(row.EDGE_M1_WIDE)
@@ -207,6 +243,7 @@ def complete_metal(layout, cell, rules, width, pins):
 
     def add(candidates, own, what):
         metal = row.region(layout, cell, "Metal1")
+        candidates = [on_grid(box, grid) for box in candidates]
         for box in sorted(candidates, key=lambda box: (db.Region(box) - metal).area()):
             if legal(box, own):
                 target.insert(box)

@@ -29,6 +29,10 @@ def load(path=None):
                 raise LibraryError(f"{path}: {name} has no {key}")
         if cell["method"] not in METHODS:
             raise LibraryError(f"{path}: {name} has method {cell['method']!r}")
+        if cell["method"] != "none":
+            for key in ("method_reason", "trial"):
+                if not str(cell.get(key, "")).strip():
+                    raise LibraryError(f"{path}: {name} is {cell['method']} but gives no {key}")
         if cell["ports"][-2:] != ["VDD", "VSS"]:
             raise LibraryError(f"{path}: {name} ports must end with VDD VSS")
     return data

@@ -82,9 +82,9 @@ routing_layers = {
 }
 
 # lclayout treats every pair here as a keep-out around existing shapes, so no
-# (poly, nwell) pair: it would remove every PMOS gate terminal. The 1 nm
-# (poly, metal1) pair removes the poly islands under the rails, which
-# otherwise leave the routing graph unconnected.
+# (poly, nwell) pair: it would remove every PMOS gate terminal. The kit has no
+# GatPoly to Metal1 rule, and a (poly, metal1) pair would keep Metal1 off every
+# gate column except at the gate contacts.
 min_spacing = {
     (l_ndiffusion, l_ndiffusion): rule("Act.b"),
     (l_pdiffusion, l_pdiffusion): rule("Act.b"),
@@ -96,7 +96,6 @@ min_spacing = {
     (l_poly, l_poly): rule("Gat.b"),
     (l_poly, l_ndiff_contact): rule("Cnt.f"),
     (l_poly, l_pdiff_contact): rule("Cnt.f"),
-    (l_poly, l_metal1): 1,
     (l_poly_contact, l_ndiffusion): rule("Cnt.e"),
     (l_poly_contact, l_pdiffusion): rule("Cnt.e"),
     (l_poly_contact, l_poly_contact): rule("Cnt.b"),
@@ -130,9 +129,10 @@ routing_grid_pitch_y = GRID_Y
 grid_offset_x = GRID_X
 grid_offset_y = 0
 
-# horizontal Metal1 on the rails and in the channel between the rows only;
-# lclayout adds rows at the diffusion edges for the contacts
-grid_ys = [0, 3 * GRID_Y, 4 * GRID_Y, 5 * GRID_Y, ROW_HEIGHT]
+# horizontal Metal1 rows, none nearer a rail centre than the rail's half width,
+# M1.b and half a wire (0.48 um); lclayout adds rows at the diffusion edges for
+# the contacts
+grid_ys = [0, 2 * GRID_Y, 3 * GRID_Y, 4 * GRID_Y, 5 * GRID_Y, 6 * GRID_Y, 7 * GRID_Y, ROW_HEIGHT]
 
 power_rail_width = RAIL_WIDTH
 

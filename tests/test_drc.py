@@ -1,13 +1,7 @@
-import os
-import re
-import subprocess
-import sys
-
 import klayout.db as db
 import pytest
 
-from chord_carry import ROOT, stick
-from chord_carry.rules import kit_root
+from chord_carry import ROOT, drc, stick
 
 CASES = ROOT / "tests" / "cases" / "drc"
 
@@ -31,20 +25,14 @@ def drc_run(tmp_path_factory):
         x += width
     gds = folder / "probe.gds"
     layout.write(str(gds))
-
-    script = kit_root() / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
-    python = os.environ.get("PYTHON_EXE") or sys.executable
-    process = subprocess.run([python, str(script), f"--path={gds}", f"--run_dir={folder / 'out'}",
-                              "--topcell=cc_probe_row", "--no_density", "--mp=1"],
-                             capture_output=True, text=True, timeout=600,
-                             env=dict(os.environ, PDK="ihp-sg13g2"))
-    return process.stdout + process.stderr
+    return folder / "out", drc.run(gds, "cc_probe_row", folder / "out")
 
 
 def test_kit_deck_ran(drc_run):
-    assert "Total DRC Run time" in drc_run, drc_run[-2000:]
+    folder, _ = drc_run
+    assert "Total DRC Run time" in (folder / "drc.log").read_text()
 
 
 def test_widest_fingers_and_contacted_stack_are_clean(drc_run):
-    violated = re.findall(r"Violated rules are : (.*)", drc_run)
-    assert "No DRC violations detected" in drc_run, f"kit DRC found {violated or drc_run[-2000:]}"
+    _, violations = drc_run
+    assert violations == {}, f"kit DRC found {violations}"

@@ -59,6 +59,29 @@ def test_unknown_method_fails(tmp_path):
         library.load(path)
 
 
+LAID_OUT = ('[cell.cc_x_1]\nports = ["X", "A", "VDD", "VSS"]\nfunctions = { X = "A" }\n'
+            'drive = 1\nmethod = "drawn"\n')
+
+
+@pytest.mark.parametrize("extra, missing", [
+    ('trial = "python -m chord_carry.trial cc_x_1"\n', "method_reason"),
+    ('method_reason = "no lclayout cell routes"\n', "trial"),
+    ('method_reason = " "\ntrial = "python -m chord_carry.trial cc_x_1"\n', "method_reason"),
+])
+def test_laid_out_cell_needs_reason_and_trial(tmp_path, extra, missing):
+    path = tmp_path / "library.toml"
+    path.write_text(LAID_OUT + extra)
+    with pytest.raises(library.LibraryError, match=f"cc_x_1 is drawn but gives no {missing}"):
+        library.load(path)
+
+
+def test_laid_out_cell_with_reason_and_trial_loads(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_text(LAID_OUT + 'method_reason = "no lclayout cell routes"\n'
+                    'trial = "python -m chord_carry.trial cc_x_1"\n')
+    assert library.load(path)["cell"]["cc_x_1"]["method"] == "drawn"
+
+
 def test_wrong_kit_fails():
     with pytest.raises(RuleError, match="unknown kit 'nokit'"):
         kit_root("nokit")
