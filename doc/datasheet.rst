@@ -89,32 +89,60 @@ The signal pins land on the Metal2 tracks below. The generator checks the landin
 lclayout trial
 ~~~~~~~~~~~~~~
 
-lclayout did not route the cell, so the cell is drawn. The trial tool that ``make lclayout-trial`` runs (``python -m chord_carry.trial``) was run with the cell and a plain inverter (``python -m chord_carry.trial cc_maj3_1 tests/cases/inv_trial.spice``). It allows 3 placement candidates, 200 routing iterations a candidate and 60 s a cell. cc_maj3_1 was run a second time with 1000 iterations (``python -m chord_carry.trial cc_maj3_1 --iterations 1000 --timeout 200``).
+cc_maj3_1 is drawn. lclayout routes it with every placer, and the cell it gives is clean in the kit's DRC deck after adoption, but it is 11 sites wide (5.28 um x 3.78 um = 19.96 um\ :sup:`2`) against the area row of 18.6 um\ :sup:`2`. The drawn cell takes 8 sites. lclayout makes a cell one gate pitch wider than its columns, so the six columns of cc_maj3_1 at the 0.72 um gate pitch take 5.04 um, which the row rounds up to 11 sites. At most 10 sites (18.14 um\ :sup:`2`) meet the row.
+
+The trial (``python -m chord_carry.trial cc_maj3_1 tests/cases/inv_trial.spice``, which ``make lclayout-trial`` runs for every cell with a schematic) ran lclayout 0.0.18 once with each placer, with at most 3 placement candidates, 200 routing iterations a candidate and 60 s a run. Each routed cell was put on the row template, run through the kit's DRC deck without density rules and measured by its prBoundary. Every placer offered one placement candidate.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 40 8
+   :widths: 12 12 10 8 10 8 8
 
    * - cell
+     - placer
      - iterations
-     - result
+     - sites
+     - area (um\ :sup:`2`)
+     - kit DRC
      - time (s)
    * - cc_maj3_1
-     - 200
-     - "routing failed on 1 placement(s), reached maximum iterations (200); failed to create layout: Out of placement candidates"
-     - 10.7
+     - meta
+     - 12
+     - 11
+     - 19.96
+     - clean
+     - 3.8
    * - cc_maj3_1
-     - 1000
-     - the same failure at 1000 iterations
-     - 44.6
+     - hierarchical
+     - 24
+     - 12
+     - 21.77
+     - clean
+     - 7.3
+   * - cc_maj3_1
+     - smt
+     - 12
+     - 11
+     - 19.96
+     - clean
+     - 6.4
+   * - cc_maj3_1
+     - flat
+     - 12
+     - 11
+     - 19.96
+     - clean
+     - 4.2
    * - inv_trial
-     - 200
-     - routed, passed lclayout's LVS, and passed the row template's margin and landing checks at 3 sites
-     - 1.4
+     - each placer
+     - 1
+     - 3
+     - 5.44
+     - clean
+     - 0.9 to 1.4
 
-Times are wall-clock and vary by about a second between runs. A repeat of the first command took 9.1 s for cc_maj3_1 and 1.4 s for the inverter, with the same results. No DRC or LVS was run on the inverter's row cell.
+Times are lclayout's wall-clock time alone, and the whole trial took 83 s with two runs at a time. The hierarchical placer does not repeat from run to run, although the trial fixes Python's hash seed. In the run above it left an empty column, and in an earlier run of the same command it placed cc_maj3_1 in 11 sites after 12 iterations, as the other placers did. The meta, smt and flat placers gave the same results in every run.
 
-lclayout's placer offered one placement only, with the columns A, A, B, C, B and z. In that placement the strap that joins z in the two rows divides the cell, and m, mp and B must all cross it. The lclayout technology file allows horizontal Metal1 only on the rails and on three rows in the channel between the diffusions (y 1.26, 1.68 and 2.10 um).
+The lclayout technology file has no GatPoly to Metal1 spacing, because the kit has no such rule, so Metal1 can cross a gate column. Horizontal Metal1 can run on the rails and on rows at y 0.84, 1.26, 1.68, 2.10, 2.52 and 2.94 um. Each row is at least 0.48 um from a rail centre, which is half the rail, M1.b and half a wire. With the earlier file, which kept Metal1 off the gate columns (a 1 nm poly to Metal1 keep-out) and had no rows over the diffusions, no placer routed the cell in 200 iterations, and the default placer also failed at 1000.
 
 Comparison with the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -163,7 +191,7 @@ The state below is from ``signoff run signoff/chord_carry.toml``, whose verdict 
      - 12 devices and 6 ports match, and the port order is that of the LEF's pins.
    * - pex
      - pass
-     - 3.258 fF and no resistors of wiring in the extracted netlist.
+     - 3.258 fF and 36 resistors of wiring in the extracted netlist.
    * - lef
      - pass
      - 6 pins, 3.84 by 3.78 um, and no metal outside a PIN or OBS.
@@ -177,6 +205,53 @@ The state below is from ``signoff run signoff/chord_carry.toml``, whose verdict 
 The area row fails because signoff measures a row cell by the bounding box of every layer, so the NWell and rail overhang count (4.32 um x 4.39 um = 18.96 um\ :sup:`2`). The row is on the pending list with a reason starting with 'tool:'. The project's own test (tests/test_area.py) holds the prBoundary area, 14.515 um\ :sup:`2`, to the limit.
 
 The lvs check also holds a second item for the cell, which fails because the check reads the schematic of every listed cell and the undrawn cells have none yet. The logic check waits for the Verilog model, and the bench rows (transitions, errors, delay and the kit ratios) wait for the maj3_1 bench. All of these are on the pending list.
+
+Extraction and simulation
+-------------------------
+
+The library's cells are characterised and simulated on the netlist that ``signoff extract`` writes with ``parasitics = "rc"`` (set for the whole library in signoff/chord_carry.toml), so characterisation, the benches and the re-simulation of ``signoff run`` see the same wiring. Magic's rules for the kit give resistance to metal and contacts only. Kit cells in the benches are extracted with capacitance only, as ``signoff extract`` extracts them, so the kit compositions lack a wiring delay of about the size measured below.
+
+The choice was measured on cc_maj3_1 by ``python -m chord_carry.wires`` (the run of 2026-12-19, 21:55), which extracts the cell both ways and simulates both netlists in ngspice with the kit's models, one thread a run. The arc set is every input rising and falling with the other two inputs at 01 and at 10, so that X follows it (12 arcs). The input is a straight ramp from an ideal source at the pin and X drives a capacitor alone. The stated point is the centre of the 7 x 7 index of sg13g2_and2_1 in the kit's typical Liberty, 329.4 ps (20 % to 80 %) into 64.8 fF, and the light corner of that index is 18.6 ps into 1.0 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12
+
+   * - figure
+     - c
+     - rc
+   * - wire resistors
+     - 0
+     - 36
+   * - wiring capacitance (fF)
+     - 3.258
+     - 3.258
+   * - worst delay at typ_1p20V_25C, stated point (ps)
+     - 381.9
+     - 384.4
+   * - worst delay at typ_1p20V_25C, light corner (ps)
+     - 118.9
+     - 119.6
+   * - worst delay at slow_1p08V_125C, stated point (ps)
+     - 557.8
+     - 560.8
+   * - worst delay at slow_1p08V_125C, light corner (ps)
+     - 185.4
+     - 186.0
+   * - ngspice time per transient at typ_1p20V_25C (ms)
+     - 170
+     - 206
+   * - ngspice time per transient at slow_1p08V_125C (ms)
+     - 172
+     - 211
+   * - characterisation of 71 tables on two cores (min)
+     - 5.3
+     - 6.3
+   * - the same with the side-state search (min)
+     - 9.3
+     - 10.6
+
+The worst delay is on the same arc with and without resistance at every corner and point, and no single arc changed by more than 1.6 %. The worst delay grew by 0.66 % (typ_1p20V_25C) and 0.52 % (slow_1p08V_125C) at the stated point. An rc transient took 1.16 (typ_1p20V_25C) and 1.21 (slow_1p08V_125C) times as long as a c transient, as medians over 15 repeats whose single ratios ranged from 0.74 to 1.72 (one run at a time, load average 1.0 to 1.5 on eight cores). The number of time points was the same on both netlists in the one run where it was compared, so the extra time comes from the larger matrix. Projected from these times to the 71 tables of the library (25 points each at both corners, on two cores, with this 12-transistor cell's time per transient), characterisation takes 6.3 minutes with resistance and 5.3 without, and 10.6 and 9.3 minutes with the side-state search in CI, against the 12-minute line. Larger cells will take longer per transient on both netlists, so each cell's time is measured before it joins CI.
 
 Cells not drawn yet
 -------------------

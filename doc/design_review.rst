@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of chord_carry was reviewed before any design work began (the design review of the architecture). Three reviewers each hunted one kind of failure: ordinary operation, limits and errors, and budgets. Their findings are R1 to R10. The layout path was revised after a longer lclayout trial, and its review added L1 to L4. A second review of the plan raised four more cases (issue 8), which have their own table below.
+The plan of chord_carry was reviewed before any design work began (the design review of the architecture). Three reviewers each hunted one kind of failure: ordinary operation, limits and errors, and budgets. Their findings are R1 to R10. The layout path was revised after a longer lclayout trial, and its review added L1 to L4. A second review of the plan raised four more cases (issue 8), and a review of the changes after the first landing raised C1 to C5. Both have their own tables below.
 
 Every finding is held by a test or a sign-off run that fails if the case returns. Where that test belongs to a later part of the work, the table says "not built yet" and names the part. Failing cases are those of the review, in short. Rule values are the kit's (``sg13g2_tech_default.json`` under the KLayout DRC deck of ihp-sg13g2) and are not repeated here.
 
@@ -100,7 +100,7 @@ Findings of the design review
      - The lclayout trial can leave and reuse an unroutable placement.
      - lclayout writes each candidate placement before it routes it, so a failed trial leaves its last placement in cells/. A later build loads it and stops with "Out of placement candidates".
      - medium
-     - The trial works in build/trial/ and copies a placement to cells/ only when the cell routes and passes the template checks. The build takes each cell's method from cells/library.toml alone and fails when a cell has both a placement and a drawing.
+     - The trial works in build/trial/ and never writes to cells/ (C1 below). The build takes each cell's method from cells/library.toml alone and fails when a cell has both a placement and a drawing.
      - A test of the method check gives a cell both a placement and a drawing and expects the build to fail.
 
 Second review of the plan
@@ -179,3 +179,49 @@ Mirroring a cell in x swaps its sides, so every side faces our cells in some pla
 The case as stated does not arise with the present kit cells. The piece at 0.105 um is wide over 0.555 um of height only, under the parallel run at which M1.e applies, and the strap of sg13g2_and2_1 that is wide over 1.02 um lies 0.125 um from the right side. The wider margin is kept because it meets M1.e against the nearest kit Metal1 whatever the run.
 
 tests/test_kit_margins.py abuts probe cells with every kit cell, ours to the left and to the right, with the kit cell as drawn and mirrored in x. A probe holds one strap from rail to rail, either M1.a wide at EDGE_M1 or 0.5 um wide at EDGE_M1_WIDE, and the margins are read from the row template. M1.b and M1.e are checked as the kit deck checks them, with the rule values read from the kit, and only violations across the cell boundary count. Both probes pass against all 84 cells (``pytest tests/test_kit_margins.py``), and the test also holds the least-distance bound above. The abutment check of ``signoff run`` places cc_maj3_1 beside all 84 kit cells as well (339 side-by-side junctions in 23 rows, no violation, in ``signoff run signoff/chord_carry.toml --only abutment``).
+
+Review of the changes after the first landing
+---------------------------------------------
+
+One reviewer read the requirements, the plan, the changes that followed the first landing (wire resistance in extraction, the method rule for lclayout, the sizing loop on three cells, the tree bench) and the next work items. The review gave no severities. Those below were set by the project by the same measure as R1 to L4: high where the case stops CI or the build, medium where it wastes a run or gives a wrong figure that a later check would catch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 7 25 20
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - A trial placement lands beside a drawing.
+     - Once the lclayout technology file is rule-legal, the trial routes cc_maj3_1 at 11 sites, and it copied any legal placement to cells/ without asking for the area row. The method rule keeps the 8-site drawing (19.96 um\ :sup:`2` against 18.6 um\ :sup:`2`), so both files exist and the build refuses the cell after every trial.
+     - high
+     - The trial writes only to build/trial/. A placement enters cells/ in the same change that sets the cell's method to lclayout under the method rule of the README, and the sizing loop rebuilds each cell by its recorded method.
+     - ``test_trial_leaves_cells_untouched`` in tests/test_lclayout.py runs the trial on a copy of cells/ with the inverter's area row just under and exactly at its 3-site area, and finds cells/ unchanged in both cases, with the verdicts drawn and lclayout.
+   * - C2
+     - Characterisation was counted by pin pairs, not by tables.
+     - The budget counted 45 arc groups, but the parity split gives 71 tables. At the planned rate 71 tables x 25 points x 2 corners take 19 minutes on two cores, and cc_cmp42_1's ten sum tables with eight side states each add 800 runs, so CI passes 60 minutes once the compressor joins.
+     - high
+     - The first characterisation time is projected to all 71 tables and the compressor's side states. If the line fails, the side-state search leaves CI: its result is recorded per arc in cells/library.toml, CI simulates the recorded state, and the arcs check of ``signoff run`` confirms the tables. Each cell's time is measured before it joins CI, and the tree bench stays out of CI.
+     - Not built yet (characterisation). The time on two cores in the closing note of the characterisation work and of each later cell.
+   * - C3
+     - The sizing loop stops on the wrong figure and steps too finely.
+     - When a delay row fails, the loop minimises delay but stopped on a PDP change under 1 %, which a 3 % delay gain at 3 % more power never trips. With coarse steps only in the first iteration, a group that ends at its outer step moves at most 0.04 um per later iteration, so a one-stage model stops 5 % above its optimum.
+     - medium
+     - The loop stops on the figure that it minimises, and feasibility is judged first and at both corners. Coarse iterations repeat until one changes that figure by less than 1 % with no group at its outer step, and fine steps follow.
+     - Not built yet (the sizing study). Tests of the loop with a synthetic objective whose optimum lies beyond the first coarse reach, and with a failing delay constraint.
+   * - C4
+     - The sizing loop costs too much.
+     - A step has four new candidates, so a loop uses at most four cores, and each tree evaluation also simulated the kit tree again, which no candidate changes. With 12 groups and 4 iterations that is about 10 hours on two cores.
+     - medium
+     - The kit tree is simulated once per corner, the result at the current point is reused, and the loops of the three cells run side by side.
+     - Not built yet (the sizing study). The loop's run time and evaluation count in the sizing document.
+   * - C5
+     - Wire resistance was chosen on a figure from another process.
+     - The 9 to 14 % that signoff gives for capacitance-only extraction was measured on a sky130 gate. IHP's Magic rules give resistance to metal and contacts only, so on cc_maj3_1 the difference may be under 1 %, while every simulation carries the extra nodes.
+     - medium
+     - cc_maj3_1's worst delay and ngspice time were measured on both netlists, and resistance is kept only where its time fits the budget. Both figures are in the datasheet.
+     - ``python -m chord_carry.wires``, in the datasheet's section on extraction and simulation. With resistance the worst delay of cc_maj3_1 grew by 0.66 % (typical corner) and 0.52 % (slow corner), and characterisation projects to 6.3 minutes (10.6 with the side-state search) against the 12-minute line, so the library's cells are extracted with ``parasitics = "rc"``. tests/test_wires.py holds the study's delay measurement against an RC step (t50 = RC ln 2).
