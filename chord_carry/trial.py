@@ -71,9 +71,15 @@ def area_limits(path):
 def boundary_area(path, name):
     """prBoundary width x height in um2."""
     row = tech("row")
+    path = Path(path)
+    if not path.exists():
+        raise TrialError(f"{path} is missing")
     layout = db.Layout()
     layout.read(str(path))
-    box = row.region(layout, layout.cell(name), "prBoundary").bbox()
+    cell = layout.cell(name)
+    if cell is None:
+        raise TrialError(f"{path} holds no cell {name}")
+    box = row.region(layout, cell, "prBoundary").bbox()
     if box.empty():
         raise TrialError(f"{path}: {name} has no prBoundary")
     return round(box.width() * box.height() * row.DBU ** 2, 6)

@@ -1,28 +1,20 @@
-import tomllib
-
 import klayout.db as db
 import pytest
 
-from chord_carry import ROOT, library, tech
+from chord_carry import ROOT, library, tech, trial
 
 row = tech("row")
 
 
 def area_limits():
-    limits = tomllib.loads((ROOT / "signoff" / "chord_carry.limits.toml").read_text())
-    return {spec["figure"].split(".")[0]: spec["max"] for spec in limits["spec"]
-            if spec["figure"].endswith(".area_um2") and not spec.get("stretch")}
+    return trial.area_limits(ROOT / "signoff" / "chord_carry.limits.toml")
 
 
 def boundary_area(path, name):
-    if not path.exists():
-        pytest.fail(f"{path} is missing; run make first")
-    layout = db.Layout()
-    layout.read(str(path))
-    box = row.region(layout, layout.cell(name), "prBoundary").bbox()
-    if box.empty():
-        pytest.fail(f"{name} has no prBoundary")
-    return box.width() * box.height() * 1e-6
+    try:
+        return trial.boundary_area(path, name)
+    except trial.TrialError as error:
+        pytest.fail(str(error))
 
 
 # signoff measures a row cell by the bounding box of every layer (a pending 'tool:' row),
@@ -63,3 +55,13 @@ def test_majority_limit_by_sites(tmp_path, sites, passes):
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(pytest.fail.Exception, match="is missing"):
         boundary_area(tmp_path / "cc_maj3_1.gds", "cc_maj3_1")
+
+
+def test_layout_without_the_cell_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    row.Template().draw(layout, layout.create_cell("cc_probe_1"), 8)
+    path = tmp_path / "probe.gds"
+    layout.write(str(path))
+    with pytest.raises(pytest.fail.Exception, match="holds no cell cc_maj3_1"):
+        boundary_area(path, "cc_maj3_1")
