@@ -1,7 +1,10 @@
 """Stick-diagram generator: draws a row cell from cells/CELL.draw.py in klayout.db.
 
 A drawing lists gate columns left to right, each an NMOS and a PMOS device of
-the schematic. Diffusion between neighbours is shared where they share a net.
+the schematic. Diffusion between neighbours is shared where they share a net,
+and "break" between two columns ends both diffusions. A column marked "split"
+cuts its poly between the two devices, so each takes its own gate net, and one
+marked "flip" turns the devices that start a strip end for end.
 Metal1 runs on rows ROW_PITCH apart, y = row_y(k); the nets, widths and
 contacts come from the schematic and the paths of the drawing.
 """
@@ -33,15 +36,29 @@ def box_text(box):
     return f"({box.left * DBU:.3f}, {box.bottom * DBU:.3f}; {box.right * DBU:.3f}, {box.top * DBU:.3f})"
 
 
+BREAK = "break"
+SPLIT = "split"
+FLIP = "flip"
+
+# poly bridges outside the Metal1 rows: above the PMOS or below the NMOS fingers
+EDGE_BRIDGES = ("top", "bottom")
+
+
 @dataclass
 class Region:
-    """A diffusion region between gate columns (or at an end), in dbu."""
+    """A diffusion region between gate columns (or at a strip's end), in dbu."""
     index: int
     nets: dict = field(default_factory=dict)
     extra: int = 0
     left: int = 0
     right: int = 0
     centre_x: int = 0
+    left_column: int = None
+    right_column: int = None
+
+    @property
+    def end(self):
+        return self.left_column is None or self.right_column is None
 
 
 @dataclass
@@ -83,7 +100,25 @@ class Generator:
         self.endcap = rules.dbu("M1.c1")
         # gate contacts on GATE_ROW clear the widest NMOS finger by Cnt.e
         self.gate_row = um(row.NMOS_Y[1]) + rules.dbu("Cnt.e") + self.cont // 2
+        self.parse_columns()
         self.check_devices()
+
+    def parse_columns(self):
+        """Gate columns, the columns that follow a break, and the split columns."""
+        self.columns, self.breaks, self.split, self.flip = [], [], set(), set()
+        for entry in self.drawing.columns:
+            if entry == BREAK:
+                if not self.columns or (self.breaks and self.breaks[-1] == len(self.columns)):
+                    raise DrawError(f"{self.drawing.name}: a break must stand between two columns")
+                self.breaks.append(len(self.columns))
+                continue
+            for mark in entry[2:]:
+                if mark not in (SPLIT, FLIP):
+                    raise DrawError(f"{self.drawing.name}: column g{len(self.columns) + 1} is marked {mark!r}")
+                (self.split if mark == SPLIT else self.flip).add(len(self.columns))
+            self.columns.append(tuple(entry[:2]))
+        if self.breaks and self.breaks[-1] == len(self.columns):
+            raise DrawError(f"{self.drawing.name}: a break must stand between two columns")
 
     # rows and columns
     def row_y(self, index):
@@ -95,7 +130,7 @@ class Generator:
 
     def check_devices(self):
         drawn = []
-        for number, column in enumerate(self.drawing.columns, 1):
+        for number, column in enumerate(self.columns, 1):
             if len(column) != 2:
                 raise DrawError(f"{self.drawing.name}: column g{number} must name an NMOS and a PMOS")
             for name in column:
@@ -114,7 +149,7 @@ class Generator:
             raise DrawError(f"{self.drawing.name}: schematic devices {', '.join(missing)} are not drawn")
 
     def device(self, column, kind):
-        name = self.drawing.columns[column][0 if kind == "n" else 1]
+        name = self.columns[column][0 if kind == "n" else 1]
         if name is None:
             return None
         device = self.schematic.device(name)
@@ -122,31 +157,46 @@ class Generator:
             raise DrawError(f"{self.drawing.name}: {name} is not {kind}MOS but sits in the {kind}MOS row")
         return device
 
+    def make_regions(self):
+        """Regions d0..dN left to right; a break adds one, so each strip has two ends."""
+        regions = [Region(0)]
+        self.left_region, self.right_region = [], []
+        for column in range(len(self.columns)):
+            if column in self.breaks:
+                regions.append(Region(len(regions)))
+            regions[-1].right_column = column
+            self.left_region.append(regions[-1].index)
+            regions.append(Region(len(regions), left_column=column))
+            self.right_region.append(regions[-1].index)
+        return regions
+
     def diffusion(self):
-        """Nets of the regions d0..dN in both rows."""
-        count = len(self.drawing.columns)
-        regions = [Region(index) for index in range(count + 1)]
+        """Nets of the regions in both rows."""
+        count = len(self.columns)
+        regions = self.make_regions()
         for kind in "np":
-            nets = [None] * (count + 1)
+            nets = {}
             for column in range(count):
                 device = self.device(column, kind)
                 if device is None:
                     continue
                 ends = [device.drain, device.source]
-                left = nets[column]
+                left = nets.get(self.left_region[column])
                 if left is None:
                     # the end that the next device shares goes right
-                    after = self.device(column + 1, kind) if column + 1 < count else None
+                    joined = column + 1 < count and column + 1 not in self.breaks
+                    after = self.device(column + 1, kind) if joined else None
                     shared = [net for net in ends if after and net in (after.drain, after.source)]
                     left = ends[0] if not shared or shared[0] == ends[1] else ends[1]
+                    if column in self.flip:
+                        left = ends[1] if left == ends[0] else ends[0]
                 if left not in ends:
                     raise DrawError(f"{self.drawing.name}: {device.name} shares no diffusion with its "
-                                    f"left neighbour (net {left}); diffusion breaks are not drawn")
-                nets[column] = left
-                nets[column + 1] = ends[1] if left == ends[0] else ends[0]
-            for index, net in enumerate(nets):
-                if net is not None:
-                    regions[index].nets[kind] = net
+                                    f"left neighbour (net {left}); put a break between them")
+                nets[self.left_region[column]] = left
+                nets[self.right_region[column]] = ends[1] if left == ends[0] else ends[0]
+            for index, net in nets.items():
+                regions[index].nets[kind] = net
         return regions
 
     # geometry
@@ -162,7 +212,7 @@ class Generator:
         rules = self.rules
         drawing = self.drawing
         self.regions = self.diffusion()
-        count = len(drawing.columns)
+        count = len(self.columns)
 
         # widths per column
         self.spans = {}
@@ -178,30 +228,44 @@ class Generator:
         # x of gates and regions
         gate_gap = {True: 2 * rules.dbu("Cnt.f") + self.cont, False: rules.dbu("Gat.b")}
         end_width = rules.dbu("Cnt.c") + self.cont + rules.dbu("Cnt.f")
+        break_extra = [0] * len(self.breaks)
+        self.break_shift = [0] * len(self.breaks)
         for key, value in drawing.space.items():
-            self.regions[int(key[1:])].extra = um(value)
+            if key.startswith("b"):
+                number = int(key[1:])
+                if not 1 <= number <= len(self.breaks):
+                    raise DrawError(f"{drawing.name}: space names {key}, which does not exist")
+                # (extra, shift) moves a wire that climbs through the break off its middle
+                extra, shift = value if isinstance(value, tuple) else (value, 0)
+                break_extra[number - 1] = um(extra)
+                self.break_shift[number - 1] = um(shift)
+                continue
+            index = int(key[1:])
+            if index >= len(self.regions):
+                raise DrawError(f"{drawing.name}: space names {key}, which does not exist")
+            self.regions[index].extra = um(value)
         x = row.activ_margin(rules)
         self.gate_x = []
+        breaks = iter(break_extra)
         for index, region in enumerate(self.regions):
             contacted = any(wanted.get((index, kind)) for kind in "np")
-            if index == 0 or index == count:
-                width = end_width
-            else:
-                width = gate_gap[contacted]
+            width = end_width if region.end else gate_gap[contacted]
             width += region.extra
             region.left = x
             region.right = x + width
             # end contacts stay at the outer edge, so extra space goes next to the gate
-            if index == 0:
+            if region.left_column is None:
                 region.centre_x = x + rules.dbu("Cnt.c") + self.cont // 2
-            elif index == count:
+            elif region.right_column is None:
                 region.centre_x = x + width - rules.dbu("Cnt.c") - self.cont // 2
             else:
                 region.centre_x = x + width // 2
             x += width
-            if index < count:
+            if region.right_column is not None:
                 self.gate_x.append(x + self.gate // 2)
                 x += self.gate
+            elif index < len(self.regions) - 1:
+                x += rules.dbu("Act.b") + next(breaks)
         self.content = x + row.activ_margin(rules)
         self.sites = row.sites(self.content * DBU)
 
@@ -232,8 +296,11 @@ class Generator:
                         raise DrawError(f"{self.drawing.name}: path of {net} names {ref}, which does not exist")
                     y = self.row_y(row_index)
                     kind = self.side(y)
+                    # a point over the region's own diffusion takes a contact, one beside it does not
                     if self.regions[index].nets.get(kind) == net:
-                        wanted.setdefault((index, kind), set()).add(row_index)
+                        bottom, top = self.region_span(index, kind)
+                        if bottom <= y <= top:
+                            wanted.setdefault((index, kind), set()).add(row_index)
                     # straps passing over their own diffusion take contacts on the way
                     if number + 1 < len(path) and path[number + 1][0] == ref:
                         other = path[number + 1][1]
@@ -246,7 +313,8 @@ class Generator:
         return wanted
 
     def region_span(self, index, kind):
-        spans = [self.spans[(column, kind)] for column in (index - 1, index)
+        region = self.regions[index]
+        spans = [self.spans[(column, kind)] for column in (region.left_column, region.right_column)
                  if (column, kind) in self.spans]
         return min(span[0] for span in spans), max(span[1] for span in spans)
 
@@ -265,14 +333,14 @@ class Generator:
         rules = self.rules
         enclosure = rules.dbu("Cnt.c")
         half = self.cont // 2
-        count = len(self.drawing.columns)
+        count = len(self.columns)
         for kind in "np":
             for column in range(count):
                 if (column, kind) not in self.spans:
                     continue
                 bottom, top = self.spans[(column, kind)]
-                left = self.regions[column].left
-                right = self.regions[column + 1].right
+                left = self.regions[self.left_region[column]].left
+                right = self.regions[self.right_region[column]].right
                 self.shapes["Activ"].insert(db.Box(left, bottom, self.gate_x[column] + self.gate // 2, top))
                 self.shapes["Activ"].insert(db.Box(self.gate_x[column] - self.gate // 2, bottom, right, top))
             for index, region in enumerate(self.regions):
@@ -295,44 +363,67 @@ class Generator:
                     orientation = self.drawing.pads.get(f"d{index}/{row_index}", "horizontal")
                     self.contact_pad(net, region.centre_x, y, orientation)
 
-    def gate_net(self, column):
+    def gate_net(self, column, side=None):
+        """The gate net of a column, or of one side of a split column."""
+        if column in self.split:
+            if side is None:
+                raise DrawError(f"{self.drawing.name}: column g{column + 1} is split; name its side")
+            device = self.device(column, side)
+            if device is None:
+                raise DrawError(f"{self.drawing.name}: split column g{column + 1} has no {side}MOS")
+            return device.gate
         nets = {device.gate for device in (self.device(column, "n"), self.device(column, "p")) if device}
         if len(nets) != 1:
-            raise DrawError(f"{self.drawing.name}: column g{column + 1} joins gates of {', '.join(sorted(nets))}")
+            raise DrawError(f"{self.drawing.name}: column g{column + 1} joins gates of "
+                            f"{', '.join(sorted(nets))}; mark it split")
         return nets.pop()
+
+    def part(self, column, side):
+        """The poly piece of a column that a contact or bridge on this side reaches."""
+        return (column, side if column in self.split else None)
+
+    def bridge_y(self, place):
+        """Bottom and top of a bridge's poly."""
+        rules = self.rules
+        if place == "top":
+            bottom = um(row.PMOS_Y[1]) + rules.dbu("Gat.d")
+            top = um(row.HEIGHT - row.TAP) - rules.dbu("Gat.d")
+        elif place == "bottom":
+            bottom = um(row.TAP) + rules.dbu("Gat.d")
+            top = um(row.NMOS_Y[0]) - rules.dbu("Gat.d")
+        else:
+            y = self.row_y(place)
+            return y - self.pad // 2, y + self.pad // 2
+        if top - bottom < self.gate:
+            self.fail("Gat.a", f"no room for a {place} bridge")
+        return bottom, top
+
+    def bridge_side(self, place):
+        if place == "top":
+            return "p"
+        if place == "bottom":
+            return "n"
+        return self.side(self.row_y(place))
 
     def draw_gates(self):
         rules = self.rules
         extension = rules.dbu("Gat.c")
         half = self.gate // 2
-        count = len(self.drawing.columns)
-        for column in range(count):
-            x = self.gate_x[column]
-            spans = [self.spans[(column, kind)] for kind in "np" if (column, kind) in self.spans]
-            bottom = min(span[0] for span in spans) - extension
-            top = max(span[1] for span in spans) + extension
-            self.shapes["GatPoly"].insert(db.Box(x - half, bottom, x + half, top))
-
-        reached = set()
-        for first, last, row_index in self.drawing.bridges:
-            left, right = int(first[1:]) - 1, int(last[1:]) - 1
-            nets = {self.gate_net(column) for column in range(left, right + 1)}
-            if len(nets) != 1:
-                raise DrawError(f"{self.drawing.name}: bridge {first}-{last} joins gates of several nets")
-            y = self.row_y(row_index)
-            self.shapes["GatPoly"].insert(db.Box(self.gate_x[left] - half, y - self.pad // 2,
-                                                 self.gate_x[right] + half, y + self.pad // 2))
-            reached.update((left, right))
-
+        count = len(self.columns)
         jog = (self.pad - self.gate) // 2
+
+        # gate contacts, then bridges; a split column's stems reach what touches them
+        reach = {}
+        contacts = []
         for name, spec in self.drawing.gates.items():
             column = int(name[1:]) - 1
             if not 0 <= column < count:
                 raise DrawError(f"{self.drawing.name}: gate {name} does not exist")
-            net = self.gate_net(column)
             row_index, place = spec[0], spec[1]
             orientation = spec[2] if len(spec) > 2 else "horizontal"
             y = self.row_y(row_index)
+            side = self.side(y)
+            net = self.gate_net(column, side if column in self.split else None)
             x = self.gate_x[column]
             if place == "left":
                 x -= jog
@@ -342,25 +433,70 @@ class Generator:
                 x = self.regions[int(place[1:])].centre_x
             elif place != "centre":
                 raise DrawError(f"{self.drawing.name}: gate {name} has placement {place!r}")
+            contacts.append((name, column, side, net, x, y, place, orientation))
+            reach.setdefault(self.part(column, side), []).append((y - self.pad // 2, y + self.pad // 2))
+
+        bridges = []
+        for first, last, place in self.drawing.bridges:
+            left, right = int(first[1:]) - 1, int(last[1:]) - 1
+            if not 0 <= left < right < count:
+                raise DrawError(f"{self.drawing.name}: bridge {first}-{last} does not join two columns")
+            side = self.bridge_side(place)
+            nets = {self.gate_net(column, side if column in self.split else None)
+                    for column in range(left, right + 1)}
+            if len(nets) != 1:
+                raise DrawError(f"{self.drawing.name}: bridge {first}-{last} joins gates of several nets")
+            bottom, top = self.bridge_y(place)
+            bridges.append((left, right, side, bottom, top))
+            for column in range(left, right + 1):
+                reach.setdefault(self.part(column, side), []).append((bottom, top))
+
+        for column in range(count):
+            x = self.gate_x[column]
+            spans = {kind: self.spans[(column, kind)] for kind in "np" if (column, kind) in self.spans}
+            if column not in self.split:
+                bottom = min(span[0] for span in spans.values()) - extension
+                top = max(span[1] for span in spans.values()) + extension
+                self.shapes["GatPoly"].insert(db.Box(x - half, bottom, x + half, top))
+                continue
+            ends = reach.get((column, "n"), []) + [(spans["n"][1] + extension,) * 2]
+            self.shapes["GatPoly"].insert(db.Box(x - half, spans["n"][0] - extension, x + half,
+                                                 max(end[1] for end in ends)))
+            ends = reach.get((column, "p"), []) + [(spans["p"][0] - extension,) * 2]
+            self.shapes["GatPoly"].insert(db.Box(x - half, min(end[0] for end in ends), x + half,
+                                                 spans["p"][1] + extension))
+
+        for left, right, _, bottom, top in bridges:
+            self.shapes["GatPoly"].insert(db.Box(self.gate_x[left] - half, bottom,
+                                                 self.gate_x[right] + half, top))
+
+        for name, column, side, net, x, y, place, orientation in contacts:
             if place in ("left", "right", "centre"):
                 self.shapes["GatPoly"].insert(db.Box(x - self.pad // 2, y - self.pad // 2,
                                                      x + self.pad // 2, y + self.pad // 2))
             self.contact_pad(net, x, y, orientation)
             self.gate_contacts[name] = (x, y)
-            reached.add(column)
             self.gate_cont.insert(db.Box(x - self.cont // 2, y - self.cont // 2,
                                          x + self.cont // 2, y + self.cont // 2))
 
-        bridged = {}
-        for first, last, _ in self.drawing.bridges:
-            for column in range(int(first[1:]) - 1, int(last[1:])):
-                bridged[column] = (int(first[1:]) - 1, int(last[1:]) - 1)
+        # every piece of poly reaches a contact, through bridges where needed
+        group = {}
+
+        def find(part):
+            while group.setdefault(part, part) != part:
+                part = group[part]
+            return part
+
+        for left, right, side, _, _ in bridges:
+            for column in range(left, right):
+                group[find(self.part(column, side))] = find(self.part(column + 1, side))
+        contacted = {find(self.part(column, side)) for _, column, side, *_ in contacts}
         for column in range(count):
-            group = bridged.get(column, (column, column))
-            if not any(index in reached and f"g{index + 1}" in self.drawing.gates
-                       for index in range(group[0], group[1] + 1)):
-                raise DrawError(f"{self.drawing.name}: gate g{column + 1} ({self.gate_net(column)}) "
-                                f"takes no contact")
+            for side in ("n", "p") if column in self.split else (None,):
+                if find((column, side)) not in contacted:
+                    where = f"g{column + 1}" + (f" ({side}MOS side)" if side else "")
+                    raise DrawError(f"{self.drawing.name}: gate {where} "
+                                    f"({self.gate_net(column, side)}) takes no contact")
 
     def point(self, net, ref, row_index):
         if ref.startswith("d"):
@@ -371,6 +507,14 @@ class Generator:
             x = self.gate_contacts[ref][0]
         elif ref.startswith("t"):
             x = int(ref[1:]) * um(row.SITE)
+        elif ref.startswith("b"):
+            number = int(ref[1:])
+            if not 1 <= number <= len(self.breaks):
+                raise DrawError(f"{self.drawing.name}: path of {net} names {ref}, which does not exist")
+            column = self.breaks[number - 1]
+            left = self.regions[self.right_region[column - 1]]
+            right = self.regions[self.left_region[column]]
+            x = (left.right + right.left) // 2 + self.break_shift[number - 1]
         else:
             raise DrawError(f"{self.drawing.name}: path of {net} names {ref!r}")
         if row_index == "rail":
@@ -485,8 +629,14 @@ class Generator:
         for pair in poly.separation_check(activ, rules.dbu("Gat.d")).each():
             self.fail("Gat.d", f"poly {box_text(pair.first.bbox())} is under {rules['Gat.d']} um from Activ")
         for polygon in poly.each():
-            nets = {self.gate_net(column) for column, x in enumerate(self.gate_x)
-                    if not (db.Region(polygon) & db.Region(db.Box(x - 1, 0, x + 1, um(row.HEIGHT)))).is_empty()}
+            nets = set()
+            for column, x in enumerate(self.gate_x):
+                for kind in "np":
+                    if (column, kind) not in self.spans:
+                        continue
+                    bottom, top = self.spans[(column, kind)]
+                    if not (db.Region(polygon) & db.Region(db.Box(x - 1, bottom, x + 1, top))).is_empty():
+                        nets.add(self.gate_net(column, kind if column in self.split else None))
             if len(nets) > 1:
                 self.fail("short", f"poly {box_text(polygon.bbox())} joins gates of {', '.join(sorted(nets))}")
 

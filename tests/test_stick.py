@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from chord_carry import ROOT, library, stick
+from chord_carry import ROOT, library, spice, stick
 
 CELLS = ROOT / "cells"
 
@@ -129,3 +129,123 @@ def test_gate_contact_off_poly_is_refused(tmp_path):
     move_bridge(folder, 4)
     with pytest.raises(stick.DrawError, match=r"Cnt\.g: gate contact \(0\.690, 1\.580; .* does not land on GatPoly"):
         stick.draw("cc_maj3_1", folder)
+
+
+# breaks, split columns, flips and bridges off the rows, on cc_xorxnor_1
+
+def test_dual_output_xor_draws_in_twelve_sites():
+    layout, cell, width = stick.draw("cc_xorxnor_1")
+    assert width == 12 * 480
+
+
+def xorxnor_generator(folder=CELLS):
+    drawing = stick.load_drawing(folder / "cc_xorxnor_1.draw.py")
+    schematic = spice.read(folder / "cc_xorxnor_1.spice", "cc_xorxnor_1")
+    return stick.Generator(drawing, schematic)
+
+
+def test_break_adds_a_region_and_starts_a_strip():
+    generator = xorxnor_generator()
+    regions = generator.diffusion()
+    assert len(regions) == 7 + 1 + 2
+    assert [region.nets["n"] for region in regions] == [
+        "VSS", "X", "B", "pn", "A", "VSS", "k", "p", "VSS", "Y"]
+    assert [region.end for region in regions] == [
+        True, True, True, False, True, True, False, False, False, True]
+
+
+def test_flip_turns_a_strip_end_for_end(tmp_path):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", '("XMN6", "XMP6", "flip")', '("XMN6", "XMP6")')
+    regions = xorxnor_generator(folder).diffusion()
+    assert (regions[0].nets, regions[1].nets) == ({"n": "X", "p": "X"}, {"n": "VSS", "p": "VDD"})
+
+
+def test_missing_break_is_refused(tmp_path):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", '    ("XMN2", "XMP2"),\n    "break",\n', '    ("XMN2", "XMP2"),\n')
+    with pytest.raises(stick.DrawError, match="XMN5 shares no diffusion with its left neighbour "
+                                              r"\(net A\); put a break between them"):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('columns = [\n', 'columns = [\n    "break",\n'),
+    ('    ("XMN7", "XMP7"),\n]', '    ("XMN7", "XMP7"),\n    "break",\n]'),
+    ('    "break",\n    ("XMN1", "XMP1"),', '    "break",\n    "break",\n    ("XMN1", "XMP1"),'),
+])
+def test_break_outside_two_columns_is_refused(tmp_path, old, new):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", old, new)
+    with pytest.raises(stick.DrawError, match="a break must stand between two columns"):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+def test_unknown_column_mark_is_refused(tmp_path):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", '"split")', '"spilt")')
+    with pytest.raises(stick.DrawError, match="column g6 is marked 'spilt'"):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+def test_unmarked_split_column_is_refused(tmp_path):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", '("XMN3", "XMP3", "split")', '("XMN3", "XMP3")')
+    with pytest.raises(stick.DrawError, match="column g6 joins gates of p, pn; mark it split"):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+def test_split_side_without_contact_is_refused(tmp_path):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", ', ("g6", "g7", "top")', "")
+    with pytest.raises(stick.DrawError, match=r"gate g6 \(pMOS side\) \(p\) takes no contact"):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+def test_top_bridge_joins_the_split_side_of_its_net_only(tmp_path):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", '("g6", "g7", "top")', '("g5", "g6", "top")')
+    with pytest.raises(stick.DrawError, match="bridge g5-g6 joins gates of several nets"):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+# the widest PMOS finger brings the split column's pMOS stem down to 1.88 um,
+# 0.07 um from the top of the nMOS side's contact pad on row 3 (1.81 um)
+@pytest.mark.parametrize("width, refused", [(1.24, True), (1.12, False)])
+def test_split_column_needs_room_between_its_stems(tmp_path, width, refused):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    path = folder / "cc_xorxnor_1.spice"
+    path.write_text(path.read_text().replace("sg13_lv_pmos w=1.12u", f"sg13_lv_pmos w={width}u"))
+    if refused:
+        with pytest.raises(stick.DrawError, match=r"Gat\.b: poly closer than 0\.18 um"):
+            stick.draw("cc_xorxnor_1", folder)
+    else:
+        stick.draw("cc_xorxnor_1", folder)
+
+
+# bridges off the rows keep Gat.d from the fingers and from the taps
+def test_bridges_above_and_below_the_fingers():
+    generator = xorxnor_generator()
+    assert generator.bridge_y("top") == (3300 + 70, 3780 - 150 - 70)
+    assert generator.bridge_y("bottom") == (150 + 70, 480 - 70)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('("g1", 3), ("g1", 0)', '("b3", 3), ("g1", 0)', "path of pn names b3, which does not exist"),
+    ('"b2": (0.22, 0.025)', '"b3": (0.22, 0.025)', "space names b3, which does not exist"),
+    ('"d9": 0.17', '"d10": 0.17', "space names d10, which does not exist"),
+])
+def test_unknown_break_or_region_is_refused(tmp_path, old, new, message):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", old, new)
+    with pytest.raises(stick.DrawError, match=message):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+# the second break's extra room goes to pn's climb, 25 nm off the middle
+def test_break_reference_follows_its_shift():
+    generator = xorxnor_generator()
+    generator.build()
+    left = generator.regions[4]
+    right = generator.regions[5]
+    assert generator.point("pn", "b2", 0)[0] == (left.right + right.left) // 2 + 25
