@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from chord_carry import ROOT, lclayout, library, lef, spice, stick, tech
+from chord_carry import ROOT, antenna, lclayout, library, lef, spice, stick, tech
 from chord_carry.rules import RuleError
 
 
@@ -19,8 +19,10 @@ def layout(name, out):
 
 def abstract(name, gds, out):
     entry = library.cell(name)
+    areas = antenna.measure(gds, name, entry["ports"])
     Path(out).parent.mkdir(parents=True, exist_ok=True)
-    lef.write_lef(gds, name, out, library.outputs(name), entry["ports"])
+    lef.write_lef(gds, name, out, library.outputs(name), entry["ports"],
+                  antenna=antenna.statements(areas))
     return out
 
 

@@ -1,11 +1,13 @@
 import re
 import subprocess
 import sys
+from decimal import Decimal
 
 import klayout.db as db
 import pytest
 
-from chord_carry import ROOT
+from chord_carry import ROOT, antenna, build, stick
+from chord_carry.antenna import Areas
 from chord_carry.lef import LefError, main, write_lef
 from chord_carry.rules import LAYERS
 
@@ -189,3 +191,70 @@ def test_command_line_exit_status(tmp_path):
     assert result.returncode != 0
     assert "is missing" in result.stderr
     assert not (tmp_path / "out.lef").exists()
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drawn")
+    return {name: stick.write(name, folder / f"{name}.gds")
+            for name in ("cc_maj3_1", "cc_xorxnor_1")}
+
+
+def test_antenna_areas_maj3(drawn):
+    areas = antenna.measure(drawn["cc_maj3_1"], "cc_maj3_1", ["X", "A", "B", "C", "VDD", "VSS"])
+    assert list(areas) == ["X", "A", "B", "C"]
+
+    # 2 * 0.74 * 0.13 + 2 * 1.12 * 0.13
+    assert areas["A"] == Areas(gate=Decimal("0.4836"), diffusion=0)
+    assert areas["B"] == Areas(gate=Decimal("0.4836"), diffusion=0)
+    # 0.74 * 0.13 + 1.12 * 0.13
+    assert areas["C"] == Areas(gate=Decimal("0.2418"), diffusion=0)
+    # end region 0.34 + space 0.135, times 0.74 + 1.12
+    assert areas["X"] == Areas(gate=0, diffusion=Decimal("0.8835"))
+
+
+def test_antenna_lef_xorxnor(drawn, tmp_path):
+    out = build.abstract("cc_xorxnor_1", drawn["cc_xorxnor_1"], tmp_path / "cc_xorxnor_1.lef")
+    text = out.read_text()
+
+    # gates 2 * 1.12 * 0.13 + 2 * 0.74 * 0.13, pass sources on region d4 of
+    # 0.34 + space 0.05, times 0.74 + 1.12
+    assert section(text, "  PIN A", "  END A")[3:6] == [
+        "    ANTENNADIFFAREA 0.7254 LAYER Metal1 ;",
+        "    ANTENNAMODEL OXIDE1 ;",
+        "      ANTENNAGATEAREA 0.4836 LAYER Metal1 ;"]
+    assert section(text, "  PIN X", "  END X")[3:5] == [
+        "    ANTENNADIFFAREA 0.8835 LAYER Metal1 ;", "    PORT"]
+
+
+def lone_pin(path, extra=()):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("cc_test_1")
+    layer = {name: layout.layer(*LAYERS[name]) for name in LAYERS}
+    top.shapes(layer["prBoundary"]).insert(box(0, 0, 1.44, 3.78))
+    for name in ("Metal1", "Metal1.pin"):
+        top.shapes(layer[name]).insert(box(0.3, 1.5, 0.6, 2.1))
+    top.shapes(layer["Metal1.text"]).insert(db.DText("A", db.DTrans(0.45, 1.8)))
+    for name, item in extra:
+        top.shapes(layer[name]).insert(item)
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("extra, message", [
+    ([], "pin A reaches neither a gate nor a diffusion"),
+    # poly off Activ is no gate
+    ([("Cont", box(0.39, 1.71, 0.55, 1.87)), ("GatPoly", box(0.3, 1.6, 0.7, 2.0))],
+     "pin A reaches neither a gate nor a diffusion"),
+    ([("Via1", box(0.36, 1.71, 0.55, 1.9))], "pin A leaves Metal1 through Via1"),
+])
+def test_antenna_bad_cell(tmp_path, extra, message):
+    gds = lone_pin(tmp_path / "cell.gds", extra)
+    with pytest.raises(LefError, match=r"^cc_test_1: " + re.escape(message)):
+        antenna.measure(gds, "cc_test_1", ["A", "VDD", "VSS"])
+
+
+def test_antenna_missing_gds(tmp_path):
+    with pytest.raises(LefError, match="cc_test_1: GDS .* is missing"):
+        antenna.measure(tmp_path / "none.gds", "cc_test_1", ["A", "VDD", "VSS"])
