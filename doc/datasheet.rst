@@ -69,22 +69,32 @@ Layout
 
 The cell is drawn by the stick-diagram generator. Its gate columns from left to right are A, A, B, C, B and the inverter input z, holding the device pairs XMN1/XMP1 to XMN6/XMP6. Each row is one diffusion strip without a break, with the regions VSS, m, k, z, m, VSS and X in the NMOS row and VDD, mp, kp, z, mp, VDD and X in the PMOS row. The cell is 8 sites wide, 3.84 um x 3.78 um = 14.515 um\ :sup:`2` inside its prBoundary. This is the figure cc_maj3_1.area_um2 that the lvs check reports in ``signoff run signoff/chord_carry.toml``.
 
-The signal pins land on the Metal2 tracks below. The generator checks the landings and the edge margins of the row template whenever ``make`` draws the cell.
+The signal pins land on the Metal2 tracks below. The generator checks the landings and the edge margins of the row template whenever ``make`` draws the cell. The antenna areas are those of lef/cc_maj3_1.lef, measured on the layout by the build.
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 20
+   :widths: 8 20 20 20
 
    * - pin
      - Metal2 track, x (um)
+     - antenna gate area (um\ :sup:`2`)
+     - antenna diffusion area (um\ :sup:`2`)
    * - A
      - 0.48
+     - 0.4836
+     - none
    * - B
      - 1.44
+     - 0.4836
+     - none
    * - C
      - 1.92
+     - 0.2418
+     - none
    * - X
      - 3.36
+     - none
+     - 0.8835
 
 lclayout trial
 ~~~~~~~~~~~~~~
@@ -185,7 +195,7 @@ The state below is from ``signoff run signoff/chord_carry.toml``, whose verdict 
      - No violation. Density rules were not run on the cell, and antenna rules are not run.
    * - abutment
      - pass
-     - No violation on 339 side-by-side junctions in 23 rows, beside every cell of the kit.
+     - No violation on the junctions that the run laid, as for cc_xorxnor_1 below.
    * - lvs
      - pass
      - 12 devices and 6 ports match, and the port order is that of the LEF's pins.
@@ -204,7 +214,206 @@ The state below is from ``signoff run signoff/chord_carry.toml``, whose verdict 
 
 The area row fails because signoff measures a row cell by the bounding box of every layer, so the NWell and rail overhang count (4.32 um x 4.39 um = 18.96 um\ :sup:`2`). The row is on the pending list with a reason starting with 'tool:'. The project's own test (tests/test_area.py) holds the prBoundary area, 14.515 um\ :sup:`2`, to the limit.
 
-The lvs check also holds a second item for the cell, which fails because the check reads the schematic of every listed cell and the undrawn cells have none yet. The logic check waits for the Verilog model, and the bench rows (transitions, errors, delay and the kit ratios) wait for the maj3_1 bench. All of these are on the pending list.
+The logic check waits for the Verilog model, and the bench rows (transitions, errors, delay and the kit ratios) wait for the maj3_1 bench. All of these are on the pending list.
+
+cc_xorxnor_1
+------------
+
+cc_xorxnor_1 gives both X = A ^ B and Y = !(A ^ B) from one pair of inputs, at drive strength 1. Both outputs come through inverters, so neither is a pass-transistor node and each drives a load as a static gate does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 40
+
+   * - pin
+     - direction
+     - description
+   * - X
+     - output
+     - A ^ B
+   * - Y
+     - output
+     - !(A ^ B)
+   * - A
+     - input
+     - data input, also a source of the pass devices
+   * - B
+     - input
+     - data input, also a source of the pass devices
+   * - VDD
+     - inout
+     - supply, 1.2 V
+   * - VSS
+     - inout
+     - ground
+
+The pins are listed in SPICE order.
+
+Circuit
+~~~~~~~
+
+The cell is module 1 of the hybrid adder of Section III-A of "A Review of 0.18-um Full Adder Performances for Tree Structured Arithmetic Circuits", with an inverter on each output. The copy of the paper has no figures, so the circuit was rebuilt from the text. A pMOS pass pair forms p = A ^ B (XMP1 passes B under A, XMP2 passes A under B), and an nMOS pass pair forms pn = !(A ^ B) the same way. The feedback pair restores the weak levels that the pass devices leave: XMP3 pulls pn up while p is low, and XMN3 pulls p down while pn is high. Two series pMOS devices (XMP4, XMP5) drive pn high at A = B = 0, and two series nMOS devices (XMN4, XMN5) drive p low at A = B = 1. These are the transitions from 01 to 00 and from 10 to 11 that the paper names as the slow cases of the six-transistor circuit. The inner node of the series pMOS pair is kp and that of the nMOS pair is k. X is the inverse of pn and Y the inverse of p.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 10 10
+
+   * - stage
+     - devices
+     - w (um)
+     - l (um)
+   * - pass pairs
+     - XMP1, XMP2, XMN1, XMN2
+     - 1.12 and 0.74
+     - 0.13
+   * - feedback pair
+     - XMP3, XMN3
+     - 1.12 and 0.74
+     - 0.13
+   * - series restoring devices
+     - XMP4, XMP5, XMN4, XMN5
+     - 1.12 and 0.74
+     - 0.13
+   * - output inverters
+     - XMN6/XMP6 (X), XMN7/XMP7 (Y)
+     - 0.74 and 1.12
+     - 0.13
+
+The cell holds 14 transistors: six in the pass and feedback circuit, four restoring devices and four in the inverters. Every device has the width of the kit's inverter, which the sizing loop will revisit. No state of A and B sets a path from VDD to VSS through the pass and feedback circuit. A and B drive the sources of the pass devices as well as gates, so the input driver carries part of the switching current.
+
+Layout
+~~~~~~
+
+The cell is drawn by the stick-diagram generator in three diffusion strips, 12 sites wide, 5.76 um x 3.78 um = 21.77 um\ :sup:`2` inside its prBoundary. This is the figure cc_xorxnor_1.area_um2 that the lvs check reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 30
+
+   * - strip
+     - gate columns
+     - NMOS row, PMOS row
+   * - X inverter
+     - pn
+     - VSS X, VDD X
+   * - pass pairs
+     - A, B
+     - B pn A, B p A
+   * - restoring devices and Y inverter
+     - B, A, split, p
+     - VSS k p VSS Y, VDD kp pn VDD Y
+
+The pass pairs share no net with the other devices, so both rows break on each side of them. The inverters cannot share a column with the feedback pair, whose two devices take different gates, so the third column of the last strip is split. Its NMOS half (XMN3) takes pn through a contact on row 3, and its PMOS half (XMP3) is joined to the Y inverter's gate by poly above the PMOS fingers. B reaches the restoring strip by poly below the NMOS fingers, under the A region of the pass pairs. In Metal1, pn leaves the pass pairs on row 0 under the input straps and p on row 6 over them, and the rail regions let both pass on rows 1 to 6.
+
+Besides the two breaks, each 0.21 um of Act.b with an end region on either side, the drawing adds 0.80 um of space: 0.22 um around the X inverter's gate and 0.22 um in the second break for pn's climbs, 0.19 um in the pass pairs for the gate pads beside the input straps, and 0.17 um beside the Y strap for p's drop at the Y inverter's gate. The cell meets the area row of 21.8 um\ :sup:`2` with 0.03 um\ :sup:`2` to spare, and it misses the stretch row of 16.4 um\ :sup:`2` (9 sites).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 20 20
+
+   * - pin
+     - Metal2 track, x (um)
+     - antenna gate area (um\ :sup:`2`)
+     - antenna diffusion area (um\ :sup:`2`)
+   * - X
+     - 0.96
+     - none
+     - 0.8835
+   * - Y
+     - 5.28
+     - none
+     - 0.9486
+   * - A
+     - 3.36
+     - 0.4836
+     - 0.7254
+   * - B
+     - 1.44
+     - 0.4836
+     - 0.6324
+
+The antenna areas are those of lef/cc_xorxnor_1.lef, measured on the layout by the build. Each gate area is 2 x 1.12 x 0.13 + 2 x 0.74 x 0.13, and each diffusion area is the width of the pin's diffusion regions times 0.74 + 1.12 um.
+
+lclayout trial
+~~~~~~~~~~~~~~
+
+cc_xorxnor_1 is drawn because no lclayout placer gives a routed cell. The trial (``make lclayout-trial``, run of 2026-12-19 at 22:20) ran lclayout 0.0.18 once with each placer, with at most 3 placement candidates, 200 routing iterations a candidate and 60 s a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 36 8
+
+   * - cell
+     - placer
+     - iterations
+     - result
+     - time (s)
+   * - cc_xorxnor_1
+     - meta
+     - 0
+     - stopped: a route of p is blocked by reserved nodes
+     - 1.9
+   * - cc_xorxnor_1
+     - hierarchical
+     - 0
+     - stopped: a route of p is blocked by reserved nodes
+     - 2.0
+   * - cc_xorxnor_1
+     - smt
+     - 200
+     - timed out after 60 s
+     - 60.1
+   * - cc_xorxnor_1
+     - flat
+     - 0
+     - stopped: a route of p is blocked by reserved nodes
+     - 1.7
+
+A second run with the inner nets renamed (p to h, pn to hn) stopped the same way on h, so the failure does not come from the net names.
+
+Comparison with the kit
+~~~~~~~~~~~~~~~~~~~~~~~
+
+cc_xorxnor_1 is compared with sg13g2_xor2_1 (X=X A=A B=B) beside sg13g2_xnor2_1 (Y=Y A=A B=B). Their area is 29.03 um\ :sup:`2` (2 x 14.5152), from the area attributes of the kit's typical Liberty file, against 21.77 um\ :sup:`2` for the cell. Delay, energy and their ratios come with characterisation and the xorxnor_1 bench, which are not written yet.
+
+Sign-off
+~~~~~~~~
+
+From ``signoff run signoff/chord_carry.toml`` (verdict SIGNOFF OPEN):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 42
+
+   * - check
+     - result
+     - detail
+   * - drc
+     - pass
+     - No violation. Density rules were not run on the cell, and antenna rules are not run.
+   * - abutment
+     - pass
+     - No violation on the 500 side-by-side junctions laid in 29 rows. The drawn cells and the kit cells that the configuration lists make 682 junctions, and only a release run lays them all.
+   * - lvs
+     - pass
+     - 14 devices and 6 ports match, and the port order is that of the LEF's pins.
+   * - pex
+     - pass
+     - 5.916 fF and 54 resistors of wiring in the extracted netlist.
+   * - lef
+     - pass
+     - 6 pins, 5.76 by 3.78 um, and no metal outside a PIN or OBS.
+   * - original
+     - pass
+     - The cell differs from all 168 kit cells.
+   * - faults
+     - pass
+     - xorxnor_swapped is caught by lvs.
+   * - xorxnor_1_area
+     - fail
+     - 27.39 um\ :sup:`2` (6.24 um x 4.39 um, the bounding box of every layer) against a limit of 21.8 um\ :sup:`2`.
+
+The area row stands on the pending list with a reason starting with 'tool:', as cc_maj3_1's does, and tests/test_area.py holds the prBoundary area to the limit. The fault xorxnor_swapped (tests/faults/xorxnor_swapped.patch) exchanges the names X and Y in the cell's drawing. The generator then contacts neither output strap to a drain, and lvs reports both ports unmatched. The logic check waits for the Verilog model and the bench rows wait for the xorxnor_1 bench.
 
 Extraction and simulation
 -------------------------
@@ -265,9 +474,6 @@ The cells below are listed in the library with method "none". None has a schemat
    * - cell
      - function
      - planned circuit
-   * - cc_xorxnor_1
-     - X = A ^ B, Y = !(A ^ B)
-     - module 1 of the hybrid adder, both outputs buffered by inverters
    * - cc_fa_1
      - S = A ^ B ^ CI, CO = maj(A, B, CI)
      - hybrid adder: module 1, XOR sum stage with one output inverter, complementary CMOS carry
