@@ -11,10 +11,12 @@ CONFIG := signoff/chord_carry.toml
 CELLS := $(shell python3 -c 'import tomllib; cells = tomllib.load(open("cells/library.toml", "rb"))["cell"]; print(" ".join(name for name, cell in cells.items() if cell["method"] != "none"))')
 SOURCES := $(wildcard chord_carry/*.py tech/*.py) cells/library.toml
 
-.PHONY: all layout lef extract views test pytest signoff lclayout-trial clean
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+
+.PHONY: all layout lef extract characterise lib verilog views test pytest signoff lclayout-trial clean
 .SECONDEXPANSION:
 
-all: layout lef
+all: layout lef lib verilog
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -30,9 +32,23 @@ build/lef/%.lef: build/gds/%.gds | .venv/ready
 extract: layout
 	signoff extract $(CONFIG) $(CELLS)
 
-# copies the rebuilt abstracts over the committed ones
-views: lef
+# one ngspice run a core that the process may use
+characterise: extract | .venv/ready
+	$(PYTHON) -m chord_carry.characterise $(CELLS) --corners $(CORNERS)
+
+lib: characterise
+	$(PYTHON) -m chord_carry.liberty $(CORNERS)
+
+# the models take their delays from the committed typical Liberty
+verilog: | .venv/ready
+	$(PYTHON) -m chord_carry.verilog
+
+# copies the rebuilt views over the committed ones
+views: lef lib
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	mkdir -p lib verilog
+	cp $(CORNERS:%=build/lib/chord_carry_%.lib) lib/
+	$(PYTHON) -m chord_carry.verilog --out verilog
 
 test: pytest signoff
 

@@ -17,17 +17,16 @@ from itertools import product
 from pathlib import Path
 
 from chord_carry import ROOT, library, ngspice, spice
-from chord_carry.rules import KIT, RuleError, kit_root
+from chord_carry.arcs import (KIT_CELL, ArcError as StudyError, Corner, Point, Table, arc_name,
+                              corners, evaluate, kit_index, kit_liberty, points, side_text, tables)
+from chord_carry.rules import KIT
 
 CELL = "cc_maj3_1"
 OUTPUT = "X"
 CONFIG = "signoff/chord_carry.toml"
-LIMITS = "signoff/chord_carry.limits.toml"
 FOLDER = "build/wires"
 VARIANTS = ("c", "rc")
 
-KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-KIT_CELL = "sg13g2_and2_1"
 
 # table points as positions in the kit's 7-point indices, both ends kept
 TABLE = (0, 1, 3, 5, 6)
@@ -50,30 +49,6 @@ BUDGET_MINUTES = 12
 SEARCH_POINTS = 5
 
 
-class StudyError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
-@dataclass(frozen=True)
-class Point:
-    slew: float
-    load: float
-
-
-@dataclass(frozen=True)
-class Table:
-    output: str
-    input: str
-    positive: bool
-    states: tuple
 
 
 @dataclass
@@ -86,110 +61,6 @@ class Wiring:
 
 
 # specification and kit
-
-def corners(path=None):
-    path = Path(path) if path else ROOT / LIMITS
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise StudyError(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise StudyError(f"{path}: {error}") from None
-    found = []
-    for entry in data.get("corner", []):
-        try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                float(entry["temp"])))
-        except KeyError as error:
-            raise StudyError(f"{path}: a corner has no {error.args[0]}") from None
-    if not found:
-        raise StudyError(f"{path} holds no corner")
-    return found
-
-
-def kit_liberty():
-    try:
-        return kit_root() / KIT_LIBERTY
-    except RuleError as error:
-        raise StudyError(str(error)) from None
-
-
-def kit_index(path, cell=KIT_CELL):
-    """Slew (s) and load (F) index of the first cell_rise table of a kit cell."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise StudyError(f"{path} is missing") from None
-    if 'time_unit : "1ns"' not in text or "capacitive_load_unit (1,pf)" not in text:
-        raise StudyError(f"{path} does not give time in ns and load in pF")
-    start = re.search(rf"\bcell\s*\(\s*{re.escape(cell)}\s*\)", text)
-    if not start:
-        raise StudyError(f"{path} has no cell {cell}")
-    following = re.compile(r"\bcell\s*\(").search(text, start.end())
-    body = text[start.end():following.start() if following else len(text)]
-    table = re.search(r"cell_rise\s*\([^)]*\)\s*\{(.*?)\}", body, re.S)
-    if not table:
-        raise StudyError(f"{path}: {cell} has no cell_rise table")
-    index = []
-    for key, scale in (("index_1", 1e-9), ("index_2", 1e-12)):
-        match = re.search(rf'{key}\s*\(\s*"([^"]*)"\s*\)', table.group(1))
-        if not match:
-            raise StudyError(f"{path}: the cell_rise table of {cell} has no {key}")
-        try:
-            values = [float(word) * scale for word in match.group(1).split(",")]
-        except ValueError:
-            raise StudyError(f"{path}: {key} of {cell} is garbled: {match.group(1)}") from None
-        if len(values) != 7 or any(b <= a for a, b in zip(values, values[1:])):
-            raise StudyError(f"{path}: {key} of {cell} is not 7 rising values")
-        index.append(values)
-    return index[0], index[1]
-
-
-def points(slews, loads, positions):
-    return [Point(slews[i], loads[j]) for i in positions for j in positions]
-
-
-# tables and side states from the library's functions
-
-def evaluate(expression, levels):
-    if not re.fullmatch(r"[A-Za-z0-9_&|^!()\s]+", expression):
-        raise StudyError(f"function {expression!r} holds more than & | ^ ! and names")
-    try:
-        return eval(expression.replace("!", "~"), {"__builtins__": {}}, dict(levels)) & 1
-    except Exception as error:
-        raise StudyError(f"function {expression!r}: {error}") from None
-
-
-def tables(name, data=None):
-    """Each output and input pair, split by sense, with the side states that sensitise it."""
-    data = data or library.load()
-    functions = library.cell(name, data)["functions"]
-    inputs = library.inputs(name, data)
-    found = []
-    for output in library.outputs(name, data):
-        for pin in inputs:
-            others = [other for other in inputs if other != pin]
-            states = {True: [], False: []}
-            for levels in product((0, 1), repeat=len(others)):
-                side = tuple(zip(others, levels))
-                low = evaluate(functions[output], {**dict(side), pin: 0})
-                high = evaluate(functions[output], {**dict(side), pin: 1})
-                if low != high:
-                    states[high == 1].append(side)
-            for positive in (True, False):
-                if states[positive]:
-                    found.append(Table(output, pin, positive, tuple(states[positive])))
-    return found
-
-
-def side_text(side):
-    return " ".join(f"{pin}={level}" for pin, level in side)
-
-
-def arc_name(pin, side, edge):
-    return f"{pin} {edge}, {side_text(side)}"
-
 
 # extracted netlists
 
