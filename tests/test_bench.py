@@ -1,0 +1,425 @@
+import bisect
+import math
+from itertools import permutations, product
+
+import pytest
+
+from chord_carry import ROOT, bench, library, ngspice, sequences
+
+CASES = ROOT / "tests" / "cases"
+FIXTURES = CASES / "bench_library.toml"
+VDD = 1.2
+
+# switched RC fixture: (ohms, farads) by output and output edge
+RC = {("X", 1): (5e3, 30e-15), ("X", -1): (10e3, 30e-15),
+      ("Y", 1): (5e3, 50e-15), ("Y", -1): (2e3, 50e-15)}
+
+
+def typical():
+    return bench.corners()["typ_1p20V_25C"]
+
+
+def plain(functions, inputs=("A", "B")):
+    return bench.Setup("cc_test_1", list(inputs), list(functions), dict(functions), [], "", 1,
+                       typical(), [], {})
+
+
+def fixture(name, kit=None):
+    data = library.load(FIXTURES)
+    netlist = CASES / ("bench_rc.spice" if name == "cc_rc_1" else "bench_pass.spice")
+    if kit:
+        data["cell"][name]["kit"] = kit
+    extra = {"cc_bare_1": netlist} if name == "cc_pass_1" else {}
+    corner = typical()
+    return bench.setup(name, corner, bench.hand_header(corner), netlist, data=data,
+                       netlists=extra)
+
+
+def expected_delay(output, edge):
+    ohms, farads = RC[output, edge]
+    return ohms * farads * math.log(2)
+
+
+# synthetic waveforms
+
+def sampled(traces):
+    """Waves on the union of every trace's corners, each trace linear between its corners."""
+    times = sorted({time for points in traces.values() for time, _ in points})
+    waves = {"time": times}
+    for name, points in traces.items():
+        corners = [time for time, _ in points]
+        values = []
+        for time in times:
+            index = bisect.bisect_right(corners, time)
+            if index == 0:
+                values.append(points[0][1])
+            elif index == len(points):
+                values.append(points[-1][1])
+            else:
+                (t0, v0), (t1, v1) = points[index - 1], points[index]
+                values.append(v0 + (time - t0) * (v1 - v0) / (t1 - t0))
+        waves[name] = values
+    return waves
+
+
+def steps(levels, starts, stop, delay, ramp=10e-12, final=None):
+    """A trace that moves to each level delay after its vector starts."""
+    points = [(0.0, levels[0] * VDD)]
+    for start, before, after in zip(starts[1:], levels, levels[1:]):
+        if before != after:
+            points += [(start + delay - ramp / 2, before * VDD), (start + delay + ramp / 2, after * VDD)]
+    points.append((stop, levels[-1] * VDD if final is None else final))
+    return points
+
+
+def short_waves(setup, vectors, pins, outputs):
+    """Waves of a short sequence, pins giving each input's delay into its vector."""
+    starts = sequences.starts(vectors, setup.period, setup.lead)
+    stop = sequences.length(vectors, setup.period, setup.lead)
+    traces = {}
+    for position, pin in enumerate(setup.inputs):
+        traces[bench.net("cell", pin)] = steps([vector[position] for vector in vectors], starts,
+                                               stop, pins[pin])
+    for output, points in outputs.items():
+        traces[bench.net("cell", output)] = points
+    return sampled(traces)
+
+
+# figures by hand
+
+def test_energy_counts_the_drivers_less_the_unloaded_drivers():
+    charges = {"q_cell": -10e-15, "q_cell_drive": -5e-15, "q_kit": -1e-15, "q_kit_drive": -1e-15}
+    reference = {"q_cell_drive": -2e-15, "q_kit_drive": -1e-15}
+    assert bench.energy(charges, reference, "cell", 1.2) == pytest.approx((10 + 5 - 2) * 1.2e-15)
+    assert bench.energy(charges, reference, "kit", 1.2) == pytest.approx(1.2e-15)
+
+
+@pytest.mark.parametrize("worst", [{"X": 200e-12, "Y": 150e-12}, {"X": 150e-12, "Y": 200e-12}])
+def test_skew_by_hand_in_either_order(worst):
+    assert bench.skew(worst) == pytest.approx(0.25)
+
+
+def test_skew_of_equal_outputs_and_of_one_output():
+    assert bench.skew({"X": 1e-10, "Y": 1e-10}) == 0
+    with pytest.raises(bench.BenchError, match="two outputs"):
+        bench.skew({"X": 1e-10})
+
+
+def test_ratios_by_hand():
+    cell = bench.Side(0, {(1, "X"): 150e-12}, {}, 10e-15, 24e-9)
+    kit = bench.Side(0, {(1, "X"): 100e-12}, {}, 20e-15, 24e-9)
+    found = bench.ratios(cell, kit, 12)
+    assert found["kit_delay_ratio"] == pytest.approx(1.5)
+    assert found["kit_energy_ratio"] == pytest.approx(0.5)
+    assert found["kit_pdp_ratio"] == pytest.approx(0.75)
+
+
+def test_pdp_ratio_follows_the_definition_over_unequal_times():
+    # cell 120 fJ over 48 ns for 150 ps, kit 240 fJ over 24 ns for 100 ps
+    cell = bench.Side(0, {(1, "X"): 150e-12}, {}, 10e-15, 48e-9)
+    kit = bench.Side(0, {(1, "X"): 100e-12}, {}, 20e-15, 24e-9)
+    assert bench.ratios(cell, kit, 12)["kit_pdp_ratio"] == pytest.approx(0.375)
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3, 4), (4, 3, 2, 1)])
+def test_worst_delay_in_either_order(order):
+    values = {1: 350e-12, 2: 120e-12, 3: 200e-12, 4: 90e-12}
+    delays = {(index, "Y" if index == 3 else "X"): values[index] for index in order}
+    side = bench.Side(0, delays, {}, 1e-15, 1e-9)
+    assert side.worst() == 350e-12
+    assert side.worst("X") == 350e-12
+    assert side.worst("Y") == 200e-12
+    delays[5, "Y"] = 400e-12
+    assert side.worst() == 400e-12 and side.worst("Y") == 400e-12
+
+
+def test_a_kit_composition_in_error_fails_the_bench():
+    setup = plain({"X": "A ^ B", "Y": "!(A ^ B)"})
+    delays = {(1, "X"): 100e-12, (1, "Y"): 90e-12}
+    cell = bench.Side(0, delays, {}, 10e-15, 24e-9)
+    kit = bench.Side(1, delays, {}, 10e-15, 24e-9)
+    result = {}
+    with pytest.raises(bench.BenchError, match="kit composition"):
+        bench.figures(setup, {"cell": cell, "kit": kit}, result)
+    assert list(result) == ["transitions", "errors", "delay_ps", "skew", "energy_fj"]
+    result = bench.figures(setup, {"cell": cell, "kit": cell})
+    assert result["transitions"] == 12 and result["skew"] == pytest.approx(0.1)
+    assert result["kit_pdp_ratio"] == pytest.approx(1)
+
+
+def test_a_cell_with_no_delay_gives_its_errors_and_fails():
+    setup = plain({"X": "A ^ B", "Y": "!(A ^ B)"})
+    cell = bench.Side(12, {(1, "Y"): 90e-12}, {}, 10e-15, 24e-9)
+    kit = bench.Side(0, {(1, "X"): 100e-12, (1, "Y"): 90e-12}, {}, 10e-15, 24e-9)
+    result = {}
+    with pytest.raises(bench.BenchError, match="no delay was measured on X"):
+        bench.figures(setup, {"cell": cell, "kit": kit}, result)
+    assert result == {"transitions": 12, "errors": 12, "delay_ps": pytest.approx(90)}
+
+
+def test_single_output_has_no_skew():
+    setup = plain({"X": "A&B | B&C | A&C"}, inputs=("A", "B", "C"))
+    side = bench.Side(0, {(1, "X"): 100e-12}, {}, 10e-15, 112e-9)
+    result = bench.figures(setup, {"cell": side, "kit": side})
+    assert "skew" not in result and result["transitions"] == 56
+
+
+# the judge on synthetic waveforms
+
+@pytest.mark.parametrize("late, early", [("A", "B"), ("B", "A")])
+def test_delay_starts_at_the_latest_switching_input(late, early):
+    setup = plain({"X": "A & B"})
+    vectors = [(0, 0), (1, 1)]
+    starts = sequences.starts(vectors)
+    stop = sequences.length(vectors)
+    output = steps([0, 1], starts, stop, 230e-12)
+    waves = short_waves(setup, vectors, {late: 80e-12, early: 30e-12}, {"X": output})
+    errors, delays, input_times = bench.judge(waves, "cell", setup, vectors)
+    assert errors == 0
+    assert delays[1, "X"] == pytest.approx(150e-12, abs=1e-15)
+    assert input_times[1][late] - input_times[1][early] == pytest.approx(50e-12, abs=1e-15)
+
+
+def test_delay_is_taken_to_the_last_crossing_after_a_glitch():
+    setup = plain({"X": "A ^ B"})
+    vectors = [(0, 0), (1, 0)]
+    starts = sequences.starts(vectors)
+    stop = sequences.length(vectors)
+    start = starts[1]
+    glitch = [(0.0, 0.0), (start + 100e-12, 0.0), (start + 110e-12, VDD), (start + 150e-12, VDD),
+              (start + 160e-12, 0.0), (start + 300e-12, 0.0), (start + 310e-12, VDD), (stop, VDD)]
+    waves = short_waves(setup, vectors, {"A": 50e-12, "B": 50e-12}, {"X": glitch})
+    errors, delays, _ = bench.judge(waves, "cell", setup, vectors)
+    assert errors == 0
+    assert delays[1, "X"] == pytest.approx(255e-12, abs=1e-15)
+
+
+def test_an_output_that_does_not_switch_is_an_error_not_a_delay():
+    setup = plain({"X": "A ^ B"})
+    vectors = [(0, 0), (1, 0)]
+    stop = sequences.length(vectors)
+    waves = short_waves(setup, vectors, {"A": 50e-12, "B": 50e-12},
+                        {"X": [(0.0, 0.0), (stop, 0.0)]})
+    errors, delays, _ = bench.judge(waves, "cell", setup, vectors)
+    assert errors == 1
+    assert delays == {}
+
+
+@pytest.mark.parametrize("share, wrong", [(0.101, 1), (0.099, 0)])
+def test_an_output_just_past_a_tenth_of_the_rail_is_an_error(share, wrong):
+    setup = plain({"X": "A ^ B", "Y": "!(A ^ B)"})
+    vectors = [(0, 0), (1, 0), (1, 1)]
+    starts = sequences.starts(vectors)
+    stop = sequences.length(vectors)
+    # X ends the sequence low and Y high, each a share of the supply off its rail
+    x = steps([0, 1, 0], starts, stop, 100e-12, final=share * VDD)
+    y = steps([1, 0, 1], starts, stop, 100e-12, final=(1 - share) * VDD)
+    waves = short_waves(setup, vectors, {"A": 50e-12, "B": 50e-12}, {"X": x, "Y": y})
+    errors, delays, _ = bench.judge(waves, "cell", setup, vectors)
+    assert errors == wrong
+    assert len(delays) == 4
+
+
+@pytest.mark.parametrize("value, level, wrong", [
+    (0.101 * VDD, 0, True), (0.099 * VDD, 0, False),
+    (0.899 * VDD, 1, True), (0.901 * VDD, 1, False)])
+def test_rail_margin_on_either_rail(value, level, wrong):
+    assert bench.off_rail(value, level, VDD) is wrong
+
+
+def test_an_input_that_does_not_follow_its_source_fails():
+    setup = plain({"X": "A ^ B"})
+    vectors = [(0, 0), (1, 0)]
+    stop = sequences.length(vectors)
+    waves = short_waves(setup, vectors, {"A": 50e-12, "B": 50e-12},
+                        {"X": steps([0, 1], sequences.starts(vectors), stop, 100e-12)})
+    waves["c_a"] = [0.0] * len(waves["time"])
+    with pytest.raises(bench.BenchError, match="did not follow"):
+        bench.judge(waves, "cell", setup, vectors)
+
+
+def test_waveforms_that_end_early_fail():
+    setup = plain({"X": "A ^ B"})
+    vectors = [(0, 0), (1, 0)]
+    stop = sequences.length(vectors)
+    waves = short_waves(setup, vectors, {"A": 50e-12, "B": 50e-12},
+                        {"X": steps([0, 1], sequences.starts(vectors), stop, 100e-12)})
+    kept = bisect.bisect_right(waves["time"], stop - 0.5e-9)
+    waves = {name: values[:kept] for name, values in waves.items()}
+    with pytest.raises(bench.BenchError, match="end at"):
+        bench.judge(waves, "cell", setup, vectors)
+
+
+# waveform files
+
+def test_waveform_file_is_read():
+    waves = bench.read_waves(CASES / "bench_waves.txt", ["c_a", "c_x"])
+    assert waves["time"] == [0.0, 1e-12, 2e-12]
+    assert waves["c_x"] == [0.0, 0.5, 1.2]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("bench_waves_garbled.txt", "garbled"), ("bench_waves_short.txt", "values"),
+    ("bench_waves_header.txt", "header"), ("bench_waves_absent.txt", "missing")])
+def test_missing_or_garbled_waveforms_fail(name, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_waves(CASES / name, ["c_a", "c_x"])
+
+
+# specification and corners
+
+def test_corners_of_the_specification():
+    found = bench.corners()
+    assert [(corner.name, corner.process, corner.vdd, corner.temp, corner.period)
+            for corner in found.values()] == [("typ_1p20V_25C", "tt", 1.2, 25, None),
+                                               ("slow_1p08V_125C", "ss", 1.08, 125, None)]
+
+
+def test_period_is_two_nanoseconds_unless_a_corner_lengthens_it():
+    assert bench.period_for(bench.Corner("c", "ss", 1.08, 125)) == 2e-9
+    assert bench.period_for(bench.Corner("c", "ss", 1.0, 125, 3e-9)) == 3e-9
+    with pytest.raises(bench.BenchError, match="gives no period_ns"):
+        bench.period_for(bench.Corner("c", "ss", 1.0, 125))
+    with pytest.raises(bench.BenchError, match="shorter"):
+        bench.period_for(bench.Corner("c", "tt", 1.2, 25, 1.5e-9))
+
+
+def test_signoff_settings_are_taken(monkeypatch, tmp_path):
+    settings = {"SIGNOFF_CORNER": "slow_1p08V_125C", "SIGNOFF_PROCESS": "ss",
+                "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "125", "SIGNOFF_PERIOD_NS": "3",
+                "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_DIR": str(tmp_path)}
+    for key, value in settings.items():
+        monkeypatch.setenv(key, value)
+    corner, header, netlist, folder = bench.from_environment()
+    assert (corner.name, corner.process, corner.vdd, corner.temp) == ("slow_1p08V_125C", "ss", 1.08, 125)
+    assert corner.period == pytest.approx(3e-9)
+    assert header == [f".include {tmp_path / 'header.spice'}"]
+    assert (netlist, folder) == (tmp_path / "cells.spice", tmp_path)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(bench.BenchError, match="SIGNOFF_VDD"):
+        bench.from_environment()
+
+
+def test_function_with_an_unknown_operator_fails():
+    with pytest.raises(bench.BenchError):
+        bench.evaluate("A + B", {"A": 1, "B": 0})
+
+
+def test_library_functions_give_the_expected_levels():
+    data = library.load()
+    entry = library.cell("cc_maj3_1", data)
+    levels = [bench.expected(entry["functions"], library.inputs("cc_maj3_1", data), vector)["X"]
+              for vector in product((0, 1), repeat=3)]
+    assert levels == [0, 0, 0, 1, 0, 1, 1, 1]
+
+
+# simulations
+
+def ramp_deck(setup, vectors, netlist):
+    """The switched RC fixture driven straight from sources with 1 ps ramps."""
+    times = sequences.starts(vectors, setup.period, setup.lead)
+    stop = sequences.length(vectors, setup.period, setup.lead)
+    nets = {port: bench.net("cell", port) for port in setup.inputs + setup.outputs}
+    lines = ["switched rc fixture driven by fast ramps", f".include {netlist}", f"vdd vdd 0 {VDD}"]
+    for position, pin in enumerate(setup.inputs):
+        levels = [vector[position] for vector in vectors]
+        lines.append(f"v{pin.lower()} {nets[pin]} 0 {bench.pwl(times, levels, VDD, edge=1e-12)}")
+    lines += [f"xrc {nets['X']} {nets['Y']} {nets['A']} {nets['B']} vdd 0 cc_rc_1",
+              ".control", f"tran {bench.STEP:g} {stop:g}", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {bench.WAVES} " + " ".join(f"v({net})" for net in nets.values()),
+              ".endc", ".end", ""]
+    return "\n".join(lines), list(nets.values())
+
+
+def test_rc_delay_is_rc_ln2_on_each_edge(tmp_path):
+    setup = plain({"X": "A", "Y": "!B"})
+    vectors = sequences.transitions(2)
+    deck, names = ramp_deck(setup, vectors, CASES / "bench_rc.spice")
+    ngspice.run(deck, tmp_path)
+    waves = bench.read_waves(tmp_path / bench.WAVES, names)
+    errors, delays, _ = bench.judge(waves, "cell", setup, vectors)
+    assert errors == 0
+    checked = 0
+    for index in range(1, len(vectors)):
+        before, after = vectors[index - 1], vectors[index]
+        for output, position, sense in (("X", 0, 1), ("Y", 1, -1)):
+            if before[position] != after[position]:
+                edge = sense if after[position] else -sense
+                assert delays[index, output] == pytest.approx(expected_delay(output, edge), rel=0.005)
+                checked += 1
+    assert checked == len(delays) == 16
+    side = bench.Side(errors, delays, {}, 1e-15, 1e-9)
+    assert side.worst("X") == pytest.approx(expected_delay("X", -1), rel=0.005)
+    assert side.worst("Y") == pytest.approx(expected_delay("Y", 1), rel=0.005)
+    assert bench.skew({output: side.worst(output) for output in "XY"}) == pytest.approx(1 / 6, abs=0.005)
+
+
+def test_bench_on_the_rc_fixture(tmp_path):
+    setup = fixture("cc_rc_1")
+    found = bench.simulate(setup, tmp_path)
+    result = bench.figures(setup, found)
+
+    # every ordered pair of vectors, read back from the simulated pins
+    vectors = sequences.transitions(2)
+    waves = bench.read_waves(tmp_path / bench.MAIN / bench.WAVES, bench.traces(setup))
+    ends = sequences.starts(vectors)[1:] + [sequences.length(vectors)]
+    seen = [tuple(round(bench.value_at(waves["time"], waves[bench.net("cell", pin)], end) / VDD)
+                  for pin in setup.inputs) for end in ends]
+    states = list(product((0, 1), repeat=2))
+    assert sorted(zip(seen, seen[1:])) == sorted(permutations(states, 2))
+    assert result["transitions"] == len(list(permutations(states, 2))) == 12
+
+    assert result["errors"] == 0
+    # the inverter drivers leave the delay within a few ps of the ideal step
+    assert result["delay_ps"] == pytest.approx(expected_delay("X", -1) * 1e12, rel=0.02)
+    assert result["skew"] == pytest.approx(1 / 6, abs=0.02)
+    # X charges 30f on each of four rises of A, and Y 50f on each of four falls of B
+    assert result["energy_fj"] == pytest.approx(4 * (30 + 50) * VDD ** 2 / 12, rel=0.01)
+    for name in ("kit_delay_ratio", "kit_energy_ratio", "kit_pdp_ratio"):
+        assert result[name] == pytest.approx(1, abs=1e-3)
+
+
+def test_charge_through_an_input_is_counted_at_its_driver(tmp_path):
+    setup = fixture("cc_pass_1")
+    found = bench.simulate(setup, tmp_path)
+    assert found["cell"].errors == found["kit"].errors == 0
+
+    # charging C from a supply through any resistance draws C V^2 from it, and A and B
+    # rise four times each in twelve transitions. The bare gates take out the gates' own charge.
+    capacitors = 60e-15 + 30e-15
+    assert found["cell"].energy - found["kit"].energy == pytest.approx(
+        4 * capacitors * VDD ** 2 / 12, rel=0.02)
+    assert found["cell"].energy > 4 * capacitors * VDD ** 2 / 12
+
+
+def test_kit_composition_in_error_fails_the_simulated_bench(tmp_path):
+    setup = fixture("cc_rc_1", kit=["cc_rc_1 X=Y Y=X A=A B=B"])
+    found = bench.simulate(setup, tmp_path)
+    assert found["cell"].errors == 0 and found["kit"].errors > 0
+    with pytest.raises(bench.BenchError, match="kit composition"):
+        bench.figures(setup, found)
+
+
+def test_failed_simulation_exits_non_zero(tmp_path, capsys, monkeypatch):
+    for key in ("SIGNOFF_CORNER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(key, raising=False)
+    status = bench.main(["cc_xorxnor_1", "--corner", "typ_1p20V_25C", "--netlist",
+                         str(CASES / "bench_broken.spice"), "--folder", str(tmp_path)])
+    assert status != 0
+    captured = capsys.readouterr()
+    assert "ngspice" in captured.err and captured.out == ""
+
+
+def test_missing_netlist_exits_non_zero(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    status = bench.main(["cc_xorxnor_1", "--netlist", str(tmp_path / "cc_xorxnor_1.spice"),
+                         "--folder", str(tmp_path)])
+    assert status != 0
+    assert "missing" in capsys.readouterr().err
+
+
+def test_unknown_corner_exits_non_zero(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    assert bench.main(["cc_xorxnor_1", "--corner", "fast_1p32V_m40C", "--folder", str(tmp_path)]) != 0
+    assert "no corner" in capsys.readouterr().err
