@@ -29,25 +29,38 @@ build/gds/%.gds: cells/%.spice $(SOURCES) $$(wildcard cells/$$*.draw.py cells/$$
 build/lef/%.lef: build/gds/%.gds | .venv/ready
 	$(PYTHON) -m chord_carry.build lef $* --gds $< --out $@
 
-extract: layout
-	signoff extract $(CONFIG) $(CELLS)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/characterise/$(corner)/%.json))
+LIBS := $(CORNERS:%=build/lib/chord_carry_%.lib)
+MODELS := $(CELLS:%=build/verilog/%.v)
 
-# one ngspice run a core that the process may use
-characterise: extract | .venv/ready
+extract: $(EXTRACTED)
+
+characterise: $(RESULTS)
+
+lib: $(LIBS)
+
+verilog: $(MODELS)
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract $(CONFIG) $*
+
+# one run for every cell and corner, so that the ngspice runs share the cores
+$(RESULTS) &: $(EXTRACTED) $(SOURCES) | .venv/ready
 	$(PYTHON) -m chord_carry.characterise $(CELLS) --corners $(CORNERS)
 
-lib: characterise
+$(LIBS) &: $(RESULTS) $(CELLS:%=lef/%.lef) | .venv/ready
 	$(PYTHON) -m chord_carry.liberty $(CORNERS)
 
 # the models take their delays from the committed typical Liberty
-verilog: | .venv/ready
+$(MODELS) &: lib/chord_carry_typ_1p20V_25C.lib $(SOURCES) | .venv/ready
 	$(PYTHON) -m chord_carry.verilog
 
 # copies the rebuilt views over the committed ones
 views: lef lib
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	mkdir -p lib verilog
-	cp $(CORNERS:%=build/lib/chord_carry_%.lib) lib/
+	cp $(LIBS) lib/
 	$(PYTHON) -m chord_carry.verilog --out verilog
 
 test: pytest signoff

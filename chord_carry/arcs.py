@@ -24,6 +24,7 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    period: float | None = None
 
 
 @dataclass(frozen=True)
@@ -51,8 +52,10 @@ def corners(path=None):
     found = []
     for entry in data.get("corner", []):
         try:
+            # a corner may lengthen the benches' vector period
+            period = entry.get("params", {}).get("period_ns")
             found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                float(entry["temp"])))
+                                float(entry["temp"]), None if period is None else float(period) / 1e9))
         except KeyError as error:
             raise ArcError(f"{path}: a corner has no {error.args[0]}") from None
     if not found:

@@ -5,18 +5,16 @@ import bisect
 import json
 import math
 import os
-import re
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from chord_carry import ROOT, library, ngspice, sequences, spice
+from chord_carry import ROOT, arcs, library, ngspice, sequences, spice
+from chord_carry.arcs import Corner
 from chord_carry.rules import KIT
 
 CONFIG = "signoff/chord_carry.toml"
-LIMITS = "signoff/chord_carry.limits.toml"
 EXTRACTED = "build/extracted"
 FOLDER = "build/bench"
 
@@ -39,15 +37,6 @@ FIGURES = ("transitions", "errors", "delay_ps", "skew", "energy_fj", "kit_delay_
 
 class BenchError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    period: float | None = None
 
 
 @dataclass
@@ -86,25 +75,10 @@ class Side:
 # corners and period
 
 def corners(path=None):
-    path = Path(path) if path else ROOT / LIMITS
     try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise BenchError(f"{path} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"{path}: {error}") from None
-    found = {}
-    for entry in data.get("corner", []):
-        try:
-            period = entry.get("params", {}).get("period_ns")
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                          float(entry["temp"]),
-                                          None if period is None else float(period) / 1e9)
-        except KeyError as error:
-            raise BenchError(f"{path}: a corner has no {error.args[0]}") from None
-    if not found:
-        raise BenchError(f"{path} holds no corner")
-    return found
+        return {corner.name: corner for corner in arcs.corners(path)}
+    except arcs.ArcError as error:
+        raise BenchError(str(error)) from None
 
 
 def period_for(corner):
@@ -131,12 +105,10 @@ def vectors_for(inputs):
 # functions
 
 def evaluate(expression, levels):
-    if not re.fullmatch(r"[A-Za-z0-9_&|^!()\s]+", expression):
-        raise BenchError(f"function {expression!r} holds more than & | ^ ! and names")
     try:
-        return eval(expression.replace("!", "~"), {"__builtins__": {}}, dict(levels)) & 1
-    except Exception as error:
-        raise BenchError(f"function {expression!r}: {error}") from None
+        return arcs.evaluate(expression, levels)
+    except arcs.ArcError as error:
+        raise BenchError(str(error)) from None
 
 
 def expected(functions, inputs, vector):

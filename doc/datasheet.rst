@@ -176,7 +176,38 @@ cc_maj3_1 is compared with the kit composition nand2_1(nand2_1(A, B), o21ai_1(A,
      - Y=X A=ab B=abc
      - 7.2576
 
-Delay, energy and their ratios to the kit composition have not been measured. They come with characterisation and the maj3_1 bench, which are not written yet, so no figures are given here.
+The maj3_1 bench gives the figures below (``signoff run signoff/chord_carry.toml`` of 2026-12-19 at 23:31, extracted netlists with wire resistance). Every ordered pair of the eight input vectors appears once (56 transitions, 2 ns a vector), each input comes through two sg13g2_inv_1 and the output drives one sg13g2_buf_1, for the cell and for the kit composition alike.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - worst delay (ps)
+     - 144.0
+     - 227.0
+   * - kit composition's worst delay (ps)
+     - 129.1
+     - 203.7
+   * - energy per transition (fJ)
+     - 11.82
+     - 9.37
+   * - kit composition's energy per transition (fJ)
+     - 14.03
+     - 11.12
+   * - kit_delay_ratio
+     - 1.115
+     - 1.114
+   * - kit_energy_ratio
+     - 0.842
+     - 0.842
+   * - kit_pdp_ratio
+     - 0.939
+     - 0.939
+
+The delay rows (200 ps and 320 ps) and the energy and PDP rows pass. The delay ratio misses its row of 1.0 by 11 % and stands on the pending list for the sizing study.
 
 Sign-off
 ~~~~~~~~
@@ -214,7 +245,7 @@ The state below is from ``signoff run signoff/chord_carry.toml``, whose verdict 
 
 The area row fails because signoff measures a row cell by the bounding box of every layer, so the NWell and rail overhang count (4.32 um x 4.39 um = 18.96 um\ :sup:`2`). The row is on the pending list with a reason starting with 'tool:'. The project's own test (tests/test_area.py) holds the prBoundary area, 14.515 um\ :sup:`2`, to the limit.
 
-The logic check waits for the Verilog model, and the bench rows (transitions, errors, delay and the kit ratios) wait for the maj3_1 bench. All of these are on the pending list.
+The logic, liberty and arcs checks pass at both corners (see Timing and power views). Of the maj3_1 bench rows, only the delay ratio to the kit composition fails, and it is on the pending list.
 
 cc_xorxnor_1
 ------------
@@ -374,7 +405,73 @@ A second run with the inner nets renamed (p to h, pn to hn) stopped the same way
 Comparison with the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-cc_xorxnor_1 is compared with sg13g2_xor2_1 (X=X A=A B=B) beside sg13g2_xnor2_1 (Y=Y A=A B=B). Their area is 29.03 um\ :sup:`2` (2 x 14.5152), from the area attributes of the kit's typical Liberty file, against 21.77 um\ :sup:`2` for the cell. Delay, energy and their ratios come with characterisation and the xorxnor_1 bench, which are not written yet.
+cc_xorxnor_1 is compared with sg13g2_xor2_1 (X=X A=A B=B) beside sg13g2_xnor2_1 (Y=Y A=A B=B). Their area is 29.03 um\ :sup:`2` (2 x 14.5152), from the area attributes of the kit's typical Liberty file, against 21.77 um\ :sup:`2` for the cell. The xorxnor_1 bench (12 transitions, set up as for maj3_1, one sg13g2_buf_1 on each output) gives the figures below, from the same ``signoff run`` of 2026-12-19 at 23:31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - worst delay (ps)
+     - 262.8
+     - 395.0
+   * - kit composition's worst delay (ps)
+     - 96.2
+     - 155.5
+   * - skew
+     - 0.048
+     - 0.042
+   * - energy per transition (fJ)
+     - 31.93
+     - 24.65
+   * - kit composition's energy per transition (fJ)
+     - 21.91
+     - 17.40
+   * - kit_delay_ratio
+     - 2.73
+     - 2.54
+   * - kit_energy_ratio
+     - 1.457
+     - 1.417
+   * - kit_pdp_ratio
+     - 3.98
+     - 3.60
+
+Only the transition, error and skew rows pass. The slow transitions are those where the pass pairs must overturn the feedback pair. On the step from AB = 00 to 01, B's driver stalls near 1.03 V against the pass network, and p and pn pull against each other for about 200 ps before X and Y switch. The feedback devices are as wide as the pass devices, which the paper's circuit does not need: they only restore levels. Runs of the bench on resized schematics (``python -m chord_carry.bench cc_xorxnor_1 --corner typ_1p20V_25C --netlist ...``, 2026-12-19 at 23:27, schematics without wiring) gave the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10
+
+   * - widths (um)
+     - delay (ps)
+     - kit_delay_ratio
+     - kit_energy_ratio
+     - kit_pdp_ratio
+   * - as drawn
+     - 276.5
+     - 2.88
+     - 1.493
+     - 4.29
+   * - feedback pair 0.15
+     - 126.0
+     - 1.31
+     - 0.918
+     - 1.20
+   * - feedback pair 0.15, pass pMOS 0.8, pass nMOS 0.5
+     - 126.7
+     - 1.32
+     - 0.837
+     - 1.10
+   * - pass pMOS 0.8, pass nMOS 0.5, feedback pair as drawn
+     - fails (10 errors)
+     -
+     -
+     -
+
+Narrow pass devices alone let the feedback pair hold the old state, so the two must be resized together. The feedback pair sits in the strip of the restoring devices and the Y inverter, and the generator draws one finger width a strip, so the resize waits for unequal widths in a strip (stepped diffusion, Gat.e) and for the sizing study. Until then the delay, ratio and PDP rows stand on the pending list with these figures.
 
 Sign-off
 ~~~~~~~~
@@ -413,7 +510,7 @@ From ``signoff run signoff/chord_carry.toml`` (verdict SIGNOFF OPEN):
      - fail
      - 27.39 um\ :sup:`2` (6.24 um x 4.39 um, the bounding box of every layer) against a limit of 21.8 um\ :sup:`2`.
 
-The area row stands on the pending list with a reason starting with 'tool:', as cc_maj3_1's does, and tests/test_area.py holds the prBoundary area to the limit. The fault xorxnor_swapped (tests/faults/xorxnor_swapped.patch) exchanges the names X and Y in the cell's drawing. The generator then contacts neither output strap to a drain, and lvs reports both ports unmatched. The logic check waits for the Verilog model and the bench rows wait for the xorxnor_1 bench.
+The area row stands on the pending list with a reason starting with 'tool:', as cc_maj3_1's does, and tests/test_area.py holds the prBoundary area to the limit. The fault xorxnor_swapped (tests/faults/xorxnor_swapped.patch) exchanges the names X and Y in the cell's drawing. The generator then contacts neither output strap to a drain, and lvs reports both ports unmatched. The logic, liberty and arcs checks pass at both corners. The delay, ratio and PDP rows of the xorxnor_1 bench fail, as Comparison with the kit describes.
 
 Extraction and simulation
 -------------------------
@@ -461,6 +558,41 @@ The choice was measured on cc_maj3_1 by ``python -m chord_carry.wires`` (the run
      - 10.6
 
 The worst delay is on the same arc with and without resistance at every corner and point, and no single arc changed by more than 1.6 %. The worst delay grew by 0.66 % (typ_1p20V_25C) and 0.52 % (slow_1p08V_125C) at the stated point. An rc transient took 1.16 (typ_1p20V_25C) and 1.21 (slow_1p08V_125C) times as long as a c transient, as medians over 15 repeats whose single ratios ranged from 0.74 to 1.72 (one run at a time, load average 1.0 to 1.5 on eight cores). The number of time points was the same on both netlists in the one run where it was compared, so the extra time comes from the larger matrix. Projected from these times to the 71 tables of the library (25 points each at both corners, on two cores, with this 12-transistor cell's time per transient), characterisation takes 6.3 minutes with resistance and 5.3 without, and 10.6 and 9.3 minutes with the side-state search in CI, against the 12-minute line. Larger cells will take longer per transient on both netlists, so each cell's time is measured before it joins CI.
+
+Timing and power views
+----------------------
+
+The Liberty files lib/chord_carry_typ_1p20V_25C.lib and lib/chord_carry_slow_1p08V_125C.lib are written by ``python -m chord_carry.liberty`` from the results of ``python -m chord_carry.characterise``, which simulates the netlists of ``signoff extract`` (with wire resistance) in ngspice with the kit's models (cornerMOSlv.lib, mos_tt or mos_ss). Each ngspice run uses one thread and its own folder under build/characterise, and the runs are spread over the cores that the process may use. Units, thresholds and the input ramp follow the kit's Liberty: ns, pF, pJ and pW, delays at 50 %, slews from 20 % to 80 % with slew_derate_from_library 1, and a straight input ramp from an ideal source.
+
+Every table is 5 x 5. Its points are the first, third, fourth, sixth and seventh entries of the kit's 7-point index for drive 1 (read from sg13g2_inv_1), input transitions of 0.0186, 0.174, 0.3294, 1.263 and 2.5074 ns and loads of 0.001, 0.039, 0.0648, 0.18 and 0.3 pF. One ngspice process runs all 25 points of a timing group, each point as one transient in which the input rises and then falls, so both output edges come from it. Before each edge the output must settle within 10 % of its rail, or the run stops with the cell, arc, corner and point named.
+
+The timing groups come from the library's functions. Where an output depends on an input with either sense (an XOR), the arc is split by the parity of the side inputs into a positive-unate and a negative-unate group, each with its ``when`` (for cc_xorxnor_1, A to X with ``!B`` and with ``B``). Each group holds the slowest side state that its condition allows. Where a group allows more than one state, every state is simulated at the table centre and at the four table corners, the slowest at the centre is taken for each output edge, and a state that is slower at a corner by more than 1 % and 0.5 ps splits the group into one group a state. The groups of cc_xorxnor_1 each allow one state. In cc_maj3_1 every arc allows two. The rise of X is slowest with the other two inputs at 10 (B = 1, C = 0 for input A) and the fall with them at 01, and these hold at the table corners, except for input C at slow_1p08V_125C, whose group is split into A&!B and !A&B. The typical Liberty has 3 groups for the cell and the slow one 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50
+
+   * - figure
+     - measurement
+   * - internal energy
+     - energy from VDD over each edge, less leakage and, on a rising output, the load's C V\ :sup:`2`
+   * - input capacitance
+     - charge drawn from the input source over a rise (or fall) of 0.1 ns into 1 fF, over the supply, the largest over the states of the other inputs
+   * - leakage
+     - VDD current at the operating point, in every input state, and their mean as cell_leakage_power
+
+Energy drawn through an input from its driver is not in the Liberty energy, which counts only the cell's own supply. It is on the pending list (library:miss:review2_liberty_static_input_energy) and is counted by the benches. In the same way the Liberty leakage of cc_xorxnor_1 counts VDD alone, and signoff reports 315.1 pW from all sources at A = B = 1 against the 158.3 pW of VDD.
+
+The Verilog models in verilog/ are built of gate primitives from each output's function, with ``specify`` paths read from the typical Liberty at 0.3294 ns input transition and 0.0648 pF, the table centre. A group with a ``when`` becomes a conditional path.
+
+``signoff run`` passes logic, liberty, arcs and rebuilt for both cells at both corners. The arcs check re-simulates one grid point of each delay and slew table within 5 % or 2 ps, and the pin capacitances, three leakage states and each pin's energy within a factor of 1.35.
+
+Characterisation time
+~~~~~~~~~~~~~~~~~~~~~
+
+Both cells at both corners took 116.6 s on two cores (``taskset -c 0,1 python -m chord_carry.characterise cc_xorxnor_1 cc_maj3_1``, 2026-12-19 at 23:16), and on one core 130.7 s for cc_xorxnor_1 and 101.4 s for cc_maj3_1. A 25-point run of cc_xorxnor_1 takes about 8 s on one core, 0.3 s a transient. cc_maj3_1 needs two runs a group, because its rise and fall take different side states, and a 5-point search run for each state.
+
+Projected to all eight cells with the run time growing with the transistor count (about 0.53 s a transistor for a 25-point run), the full adders take about 300 s a corner each, cc_xor3_1 about 140 s, cc_ha_1 about 45 s and cc_cmp42_1 about 1,300 s with its sum tables' eight-state searches. That is about 42 minutes on two cores for both corners, and about 20 minutes without the compressor, so the 12-minute line of the architecture does not hold once the adders join. Moving the side-state search out of CI saves about a tenth. A coarser time step (a fixed 10 ps largest step runs 40 % faster, but moves the slews at the lightest load by up to 1.9 ps, near the arcs check's 2 ps) or characterising only the cells whose extracted netlists changed would be needed to keep characterisation in CI, and each cell's time is measured before it joins.
 
 Cells not drawn yet
 -------------------
