@@ -61,7 +61,8 @@ views: lef lib
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	mkdir -p lib verilog
 	cp $(LIBS) lib/
-	$(PYTHON) -m chord_carry.verilog --out verilog
+	$(MAKE) verilog
+	cp $(MODELS) verilog/
 
 test: pytest signoff
 

@@ -4,7 +4,9 @@ A drawing lists gate columns left to right, each an NMOS and a PMOS device of
 the schematic. Diffusion between neighbours is shared where they share a net,
 and "break" between two columns ends both diffusions. A column marked "split"
 cuts its poly between the two devices, so each takes its own gate net, and one
-marked "flip" turns the devices that start a strip end for end.
+marked "flip" turns the devices that start a strip end for end. Fingers of one
+strip may differ in width. A path point marked "pass" crosses its own diffusion
+without a contact.
 Metal1 runs on rows ROW_PITCH apart, y = row_y(k); the nets, widths and
 contacts come from the schematic and the paths of the drawing.
 """
@@ -39,6 +41,7 @@ def box_text(box):
 BREAK = "break"
 SPLIT = "split"
 FLIP = "flip"
+PASS = "pass"
 
 # poly bridges outside the Metal1 rows: above the PMOS or below the NMOS fingers
 EDGE_BRIDGES = ("top", "bottom")
@@ -283,12 +286,25 @@ class Generator:
         self.check()
         return self.finish()
 
+    def path_points(self, net, path):
+        """(ref, row, passing) of each point; a point marked "pass" takes no contact."""
+        found = []
+        for point in path:
+            if len(point) == 3 and point[2] == PASS:
+                found.append((point[0], point[1], True))
+            elif len(point) == 2:
+                found.append((point[0], point[1], False))
+            else:
+                raise DrawError(f"{self.drawing.name}: path of {net} has the point {point!r}")
+        return found
+
     def contacts_wanted(self):
         """(region, side) -> rows where a path of the region's net puts a contact."""
         wanted = {}
         for net, paths in self.drawing.paths.items():
             for path in paths:
-                for number, (ref, row_index) in enumerate(path):
+                path = self.path_points(net, path)
+                for number, (ref, row_index, passing) in enumerate(path):
                     if row_index == "rail" or not ref.startswith("d"):
                         continue
                     index = int(ref[1:])
@@ -297,7 +313,7 @@ class Generator:
                     y = self.row_y(row_index)
                     kind = self.side(y)
                     # a point over the region's own diffusion takes a contact, one beside it does not
-                    if self.regions[index].nets.get(kind) == net:
+                    if self.regions[index].nets.get(kind) == net and not passing:
                         bottom, top = self.region_span(index, kind)
                         if bottom <= y <= top:
                             wanted.setdefault((index, kind), set()).add(row_index)
@@ -329,20 +345,41 @@ class Generator:
         else:
             self.add_metal(net, db.Box(x - half, y - half - self.endcap, x + half, y + half + self.endcap))
 
+    def width(self, column, kind):
+        if column is None or (column, kind) not in self.spans:
+            return None
+        bottom, top = self.spans[(column, kind)]
+        return top - bottom
+
     def draw_diffusion(self, wanted):
         rules = self.rules
         enclosure = rules.dbu("Cnt.c")
+        step = rules.dbu("Gat.e")
         half = self.cont // 2
+        gate = self.gate // 2
         count = len(self.columns)
+
+        # a wider finger stops Gat.e short of a narrower neighbour's gate, so that
+        # the narrower one keeps its own width next to its channel
         for kind in "np":
             for column in range(count):
                 if (column, kind) not in self.spans:
                     continue
                 bottom, top = self.spans[(column, kind)]
-                left = self.regions[self.left_region[column]].left
-                right = self.regions[self.right_region[column]].right
-                self.shapes["Activ"].insert(db.Box(left, bottom, self.gate_x[column] + self.gate // 2, top))
-                self.shapes["Activ"].insert(db.Box(self.gate_x[column] - self.gate // 2, bottom, right, top))
+                width = top - bottom
+                left_region = self.regions[self.left_region[column]]
+                right_region = self.regions[self.right_region[column]]
+                left, right = left_region.left, right_region.right
+                neighbour = self.width(left_region.left_column, kind)
+                if neighbour is not None and neighbour < width:
+                    left = self.gate_x[left_region.left_column] + gate + step
+                neighbour = self.width(right_region.right_column, kind)
+                if neighbour is not None and neighbour < width:
+                    right = self.gate_x[right_region.right_column] - gate - step
+                self.shapes["Activ"].insert(db.Box(left, bottom, right, top))
+        activ = self.shapes["Activ"].merged()
+
+        for kind in "np":
             for index, region in enumerate(self.regions):
                 if kind not in region.nets:
                     continue
@@ -352,8 +389,10 @@ class Generator:
                 passing = wanted.get((index, kind, "passing"), set())
                 for row_index in sorted(rows | passing):
                     y = self.row_y(row_index)
-                    fits = y - half - enclosure >= bottom and y + half + enclosure <= top
-                    if not fits:
+                    x = region.centre_x
+                    room = db.Region(db.Box(x - half - enclosure, y - half - enclosure,
+                                            x + half + enclosure, y + half + enclosure))
+                    if not (room - activ).is_empty():
                         if row_index in rows:
                             raise DrawError(
                                 f"{self.drawing.name}: Cnt.c: contact of {net} at d{index} row {row_index} "
@@ -361,7 +400,7 @@ class Generator:
                                 f"y {bottom * DBU:.3f} to {top * DBU:.3f}")
                         continue
                     orientation = self.drawing.pads.get(f"d{index}/{row_index}", "horizontal")
-                    self.contact_pad(net, region.centre_x, y, orientation)
+                    self.contact_pad(net, x, y, orientation)
 
     def gate_net(self, column, side=None):
         """The gate net of a column, or of one side of a split column."""
@@ -529,7 +568,8 @@ class Generator:
         half = self.wire // 2
         for net, paths in self.drawing.paths.items():
             for path in paths:
-                points = [self.point(net, ref, row_index) for ref, row_index in path]
+                points = [self.point(net, ref, row_index)
+                          for ref, row_index, _ in self.path_points(net, path)]
                 if len(points) == 1:
                     x, y = points[0]
                     self.add_metal(net, db.Box(x - half, y - half, x + half, y + half))

@@ -1,5 +1,6 @@
 import shutil
 
+import klayout.db as db
 import pytest
 
 from chord_carry import ROOT, library, spice, stick
@@ -249,3 +250,44 @@ def test_break_reference_follows_its_shift():
     left = generator.regions[4]
     right = generator.regions[5]
     assert generator.point("pn", "b2", 0)[0] == (left.right + right.left) // 2 + 25
+
+
+# fingers of unequal width in one strip: the feedback nMOS of cc_xorxnor_1 is 0.32 um
+def test_narrow_finger_keeps_its_width_for_gat_e():
+    generator = xorxnor_generator()
+    generator.build()
+    activ = generator.shapes["Activ"].merged()
+    x = generator.gate_x[5]
+    step = 65 + 90
+    near = activ & db.Region(db.Box(x - step, 0, x + step, 1750))
+    assert near.bbox().height() == 320
+    # one nm further out the neighbours' full 0.74 um fingers begin
+    wider = activ & db.Region(db.Box(x - step - 1, 0, x + step + 1, 1750))
+    assert wider.bbox().height() == 740
+
+
+def test_contact_beside_a_narrow_finger_is_refused(tmp_path):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", '("d7", 1, "pass"), ("d7", 0)', '("d7", 1)')
+    with pytest.raises(stick.DrawError, match=r"Cnt\.c: contact of p at d7 row 1"):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+# the contacts on row 0 beside the feedback nMOS need its Activ up to y 0.79 um
+@pytest.mark.parametrize("width, fits", [(0.31, True), (0.30, False)])
+def test_narrow_finger_just_holds_its_contacts(tmp_path, width, fits):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.spice", "XMN3 p pn VSS VSS sg13_lv_nmos w=0.32u",
+         f"XMN3 p pn VSS VSS sg13_lv_nmos w={width}u")
+    if fits:
+        stick.draw("cc_xorxnor_1", folder)
+    else:
+        with pytest.raises(stick.DrawError, match=r"Cnt\.c: contact of (p at d7|VSS at d8) row 0"):
+            stick.draw("cc_xorxnor_1", folder)
+
+
+def test_garbled_path_point_is_refused(tmp_path):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", '("d7", 1, "pass")', '("d7", 1, "over")')
+    with pytest.raises(stick.DrawError, match="path of p has the point"):
+        stick.draw("cc_xorxnor_1", folder)

@@ -55,7 +55,7 @@ lclayout has its own environment because version 0.0.18 needs klayout 0.28. Unde
 
 ## Layout
 
-A cell is laid out in one of two ways, and its method in cells/library.toml says which. A drawn cell is built by the project's stick-diagram generator (chord_carry/stick.py) from cells/CELL.draw.py, which lists the schematic's devices in column order and the Metal1 path of each net. A drawing can break both diffusion strips between two columns, split a column's poly so that its NMOS and PMOS devices take different gate nets, and join gate columns with poly above the PMOS or below the NMOS fingers as well as on a Metal1 row. An lclayout cell is placed from a stored placement (cells/CELL.place.json) and routed by lclayout. Both are finished on the row template in tech/row.py, which draws the rails, taps and wells and checks the edge margins and the Via1 landings of the pins on the Metal2 tracks. The build stops when a cell has both a drawing and a placement.
+A cell is laid out in one of two ways, and its method in cells/library.toml says which. A drawn cell is built by the project's stick-diagram generator (chord_carry/stick.py) from cells/CELL.draw.py, which lists the schematic's devices in column order and the Metal1 path of each net. A drawing can break both diffusion strips between two columns, split a column's poly so that its NMOS and PMOS devices take different gate nets, give the fingers of one strip different widths (the wider diffusion steps down Gat.e before a narrower gate), and join gate columns with poly above the PMOS or below the NMOS fingers as well as on a Metal1 row. An lclayout cell is placed from a stored placement (cells/CELL.place.json) and routed by lclayout. Both are finished on the row template in tech/row.py, which draws the rails, taps and wells and checks the edge margins and the Via1 landings of the pins on the Metal2 tracks. The build stops when a cell has both a drawing and a placement.
 
 A cell's method follows one rule. A cell is laid out by lclayout when lclayout routes it, the adopted cell passes the row template's checks and the kit's DRC deck, and its prBoundary area meets the cell's area row in signoff/chord_carry.limits.toml. Otherwise the cell is drawn. cells/library.toml gives the reason for each cell's method (method_reason) and the trial run behind it (trial), and the datasheet gives the trial's table. The trial never writes to cells/. A placement enters cells/ only in the same change that sets the cell's method to lclayout.
 
