@@ -40,10 +40,10 @@ paths = {
 
 # room for pn's climbs beside g1 and through the second break, for the gate pads
 # beside the straps, and for p's drop beside the Y strap
-space = {"d0": 0.085, "d1": 0.135, "b2": (0.22, 0.025), "d3": 0.14, "d4": 0.05, "d9": 0.17}
+space = {"d0": 0.085, "d1": 0.135, "b2": (0.22, 0.025), "d3": 0.14, "d4": 0.05, "d7": 0.05, "d9": 0.17}
 
 # the Y strap takes its contacts along its length
-pads = {"d0/0": "vertical", "d2/5": "vertical", "d5/0": "vertical"}
+pads = {"d0/0": "vertical", "d2/5": "vertical", "d5/0": "vertical", "d7/5": ("horizontal", -0.025)}
 pads.update({f"d9/{row}": "vertical" for row in (0, 1, 5, 6, 7)})
 
 pins = {

@@ -10,7 +10,7 @@ XMP2 p B A VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XMN1 pn A B VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XMN2 pn B A VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 * feedback pair
-XMP3 pn p VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+XMP3 pn p VDD VDD sg13_lv_pmos w=0.43u l=0.13u ng=1 m=1
 XMN3 p pn VSS VSS sg13_lv_nmos w=0.32u l=0.13u ng=1 m=1
 * series restoring devices: pn high at A = B = 0, p low at A = B = 1
 XMP4 pn A kp VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1

@@ -389,7 +389,8 @@ class Generator:
                 passing = wanted.get((index, kind, "passing"), set())
                 for row_index in sorted(rows | passing):
                     y = self.row_y(row_index)
-                    x = region.centre_x
+                    orientation, shift = self.contact_place(index, row_index)
+                    x = region.centre_x + shift
                     room = db.Region(db.Box(x - half - enclosure, y - half - enclosure,
                                             x + half + enclosure, y + half + enclosure))
                     if not (room - activ).is_empty():
@@ -399,8 +400,15 @@ class Generator:
                                 f"(y {y * DBU:.3f}) does not fit in the {kind}MOS diffusion "
                                 f"y {bottom * DBU:.3f} to {top * DBU:.3f}")
                         continue
-                    orientation = self.drawing.pads.get(f"d{index}/{row_index}", "horizontal")
                     self.contact_pad(net, x, y, orientation)
+
+    def contact_place(self, index, row_index):
+        """Orientation of a diffusion contact's pad, and its shift off the region's middle."""
+        value = self.drawing.pads.get(f"d{index}/{row_index}", "horizontal")
+        orientation, shift = value if isinstance(value, tuple) else (value, 0)
+        if orientation not in ("horizontal", "vertical"):
+            raise DrawError(f"{self.drawing.name}: pad d{index}/{row_index} is {orientation!r}")
+        return orientation, um(shift)
 
     def gate_net(self, column, side=None):
         """The gate net of a column, or of one side of a split column."""
@@ -654,6 +662,8 @@ class Generator:
         for contact in (diffusion_conts - activ).each():
             self.fail("Cnt.g", f"diffusion contact {box_text(contact.bbox())} does not land on Activ")
 
+        for contact in diffusion_conts.interacting(poly).each():
+            self.fail("Cnt.f", f"diffusion contact {box_text(contact.bbox())} lies on poly")
         for pair in diffusion_conts.separation_check(poly, rules.dbu("Cnt.f")).each():
             self.fail("Cnt.f", f"diffusion contact {box_text(pair.first.bbox())} is under "
                                f"{rules['Cnt.f']} um from poly")

@@ -299,7 +299,7 @@ The cell is module 1 of the hybrid adder of Section III-A of "A Review of 0.18-u
      - 0.13
    * - feedback pair
      - XMP3, XMN3
-     - 1.12 and 0.32
+     - 0.43 and 0.32
      - 0.13
    * - series restoring devices
      - XMP4, XMP5, XMN4, XMN5
@@ -310,7 +310,7 @@ The cell is module 1 of the hybrid adder of Section III-A of "A Review of 0.18-u
      - 0.74 and 1.12
      - 0.13
 
-The cell holds 14 transistors: six in the pass and feedback circuit, four restoring devices and four in the inverters. Every device but one has the width of the kit's inverter. The feedback nMOS XMN3 is 0.32 um wide, because at full width the feedback pair fights the pass pairs on every slow transition (see Comparison with the kit). No state of A and B sets a path from VDD to VSS through the pass and feedback circuit. A and B drive the sources of the pass devices as well as gates, so the input driver carries part of the switching current.
+The cell holds 14 transistors: six in the pass and feedback circuit, four restoring devices and four in the inverters. The feedback pair is narrow (XMP3 0.43 um, XMN3 0.32 um), because at full width it fights the pass pairs on every slow transition (see Comparison with the kit). Every other device has the width of the kit's inverter. No state of A and B sets a path from VDD to VSS through the pass and feedback circuit. A and B drive the sources of the pass devices as well as gates, so the input driver carries part of the switching current.
 
 Layout
 ~~~~~~
@@ -334,7 +334,7 @@ The cell is drawn by the stick-diagram generator in three diffusion strips, 12 s
      - B, A, split, p
      - VSS k p VSS Y, VDD kp pn VDD Y
 
-The pass pairs share no net with the other devices, so both rows break on each side of them. The inverters cannot share a column with the feedback pair, whose two devices take different gates, so the third column of the last strip is split. Its NMOS half (XMN3) takes pn through a contact on row 3, and its PMOS half (XMP3) is joined to the Y inverter's gate by poly above the PMOS fingers. XMN3's finger is narrower than its neighbours', so their diffusion steps down to its width 0.09 um (Gat.e) before its gate, and the contacts beside it sit on row 0, inside its 0.32 um. B reaches the restoring strip by poly below the NMOS fingers, under the A region of the pass pairs. In Metal1, pn leaves the pass pairs on row 0 under the input straps and p on row 6 over them, and the rail regions let both pass on rows 1 to 6.
+The pass pairs share no net with the other devices, so both rows break on each side of them. The inverters cannot share a column with the feedback pair, whose two devices take different gates, so the third column of the last strip is split. Its NMOS half (XMN3) takes pn through a contact on row 3, and its PMOS half (XMP3) is joined to the Y inverter's gate by poly above the PMOS fingers. Both halves are narrower than their neighbours, so the neighbours' diffusion steps down to their widths 0.09 um (Gat.e) before their gates. The contacts beside XMN3 sit on row 0, inside its 0.32 um, and VDD beside XMP3 on row 7, inside its 0.43 um. pn's contact on row 5 beside XMP3 lies in the wide part of its region, which takes 0.05 um more width and a contact 25 nm off the region's middle, toward the gate of XMP4. B reaches the restoring strip by poly below the NMOS fingers, under the A region of the pass pairs. In Metal1, pn leaves the pass pairs on row 0 under the input straps and p on row 6 over them, and the rail regions let both pass on rows 1 to 6.
 
 Besides the two breaks, each 0.21 um of Act.b with an end region on either side, the drawing adds 0.80 um of space: 0.22 um around the X inverter's gate and 0.22 um in the second break for pn's climbs, 0.19 um in the pass pairs for the gate pads beside the input straps, and 0.17 um beside the Y strap for p's drop at the Y inverter's gate. The cell meets the area row of 21.8 um\ :sup:`2` with 0.03 um\ :sup:`2` to spare, and it misses the stretch row of 16.4 um\ :sup:`2` (9 sites).
 
@@ -405,7 +405,7 @@ A second run with the inner nets renamed (p to h, pn to hn) stopped the same way
 Comparison with the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-cc_xorxnor_1 is compared with sg13g2_xor2_1 (X=X A=A B=B) beside sg13g2_xnor2_1 (Y=Y A=A B=B). Their area is 29.03 um\ :sup:`2` (2 x 14.5152), from the area attributes of the kit's typical Liberty file, against 21.77 um\ :sup:`2` for the cell. The xorxnor_1 bench (12 transitions, set up as for maj3_1, one sg13g2_buf_1 on each output) gives the figures below, from ``signoff run signoff/chord_carry.toml`` of 2026-12-19 at 23:58.
+cc_xorxnor_1 is compared with sg13g2_xor2_1 (X=X A=A B=B) beside sg13g2_xnor2_1 (Y=Y A=A B=B). Their area is 29.03 um\ :sup:`2` (2 x 14.5152), from the area attributes of the kit's typical Liberty file, against 21.77 um\ :sup:`2` for the cell. The xorxnor_1 bench (12 transitions, set up as for maj3_1, one sg13g2_buf_1 on each output) gives the figures below, from ``signoff run signoff/chord_carry.toml`` of 2026-12-20 at 00:03.
 
 .. list-table::
    :header-rows: 1
@@ -415,31 +415,31 @@ cc_xorxnor_1 is compared with sg13g2_xor2_1 (X=X A=A B=B) beside sg13g2_xnor2_1 
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - worst delay (ps)
-     - 162.7
-     - 251.5
+     - 142.2
+     - 239.5
    * - kit composition's worst delay (ps)
      - 96.2
      - 155.5
    * - skew
-     - 0.032
-     - 0.019
+     - 0.088
+     - 0.091
    * - energy per transition (fJ)
-     - 24.85
-     - 19.57
+     - 22.37
+     - 17.80
    * - kit composition's energy per transition (fJ)
      - 21.91
      - 17.40
    * - kit_delay_ratio
-     - 1.69
-     - 1.62
+     - 1.48
+     - 1.54
    * - kit_energy_ratio
-     - 1.134
-     - 1.125
+     - 1.021
+     - 1.023
    * - kit_pdp_ratio
-     - 1.92
-     - 1.82
+     - 1.51
+     - 1.57
 
-The transition, error, delay and skew rows pass, and the three ratios to the kit fail. The slow transitions are those where the pass pairs must overturn the feedback pair. With every device at the kit inverter's width, as first drawn, the worst delay was 262.8 ps (typ_1p20V_25C) and 395.0 ps (slow_1p08V_125C): on the step from AB = 00 to 01, B's driver stalled near 1.03 V against the pass network, and p and pn pulled against each other for about 200 ps before X and Y switched. The feedback devices only restore levels, so they can be much weaker than the pass devices. Runs of the bench on resized schematics (``python -m chord_carry.bench cc_xorxnor_1 --corner typ_1p20V_25C --netlist ...``, 2026-12-19 from 23:27 to 23:50, schematics without wiring) gave the following.
+The transition, error, delay and skew rows pass, and the three ratios to the kit fail, the energy ratio by 2 %. The slow transitions are those where the pass pairs must overturn the feedback pair. With every device at the kit inverter's width, as first drawn, the worst delay was 262.8 ps (typ_1p20V_25C) and 395.0 ps (slow_1p08V_125C), and with only the feedback nMOS narrowed to 0.32 um it was 162.7 ps and 251.5 ps: on the step from AB = 00 to 01, B's driver stalled near 1.03 V against the pass network, and p and pn pulled against each other for about 200 ps before X and Y switched. The feedback devices only restore levels, so they can be much weaker than the pass devices. Runs of the bench on resized schematics (``python -m chord_carry.bench cc_xorxnor_1 --corner typ_1p20V_25C --netlist ...``, 2026-12-19 from 23:27 to 23:50, schematics without wiring) gave the following.
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +455,7 @@ The transition, error, delay and skew rows pass, and the three ratios to the kit
      - 2.88
      - 1.493
      - 4.29
-   * - feedback nMOS 0.32 (as drawn now)
+   * - feedback nMOS 0.32
      - 162.7
      - 1.69
      - 1.123
@@ -465,7 +465,7 @@ The transition, error, delay and skew rows pass, and the three ratios to the kit
      - 1.50
      - 1.046
      - 1.57
-   * - feedback nMOS 0.32, feedback pMOS 0.43
+   * - feedback nMOS 0.32, feedback pMOS 0.43 (as drawn now)
      - 129.8
      - 1.35
      - 0.979
@@ -486,7 +486,7 @@ The transition, error, delay and skew rows pass, and the three ratios to the kit
      -
      -
 
-Narrow pass devices alone let the feedback pair hold the old state, so the two must be resized together. The feedback pMOS stays at full width in the drawing because its drain region also holds pn's contact on row 5, which a finger narrower than 1.11 um cannot hold, and moving that contact into the wide part of the region needs 0.10 um more than the 12-site cell has. None of these sizes reaches the kit composition's delay, so the ratio rows stay on the pending list for the sizing study.
+Narrow pass devices alone let the feedback pair hold the old state, so the two must be resized together. The feedback pair cannot go below 0.32 um (nMOS) and 0.43 um (pMOS) in this drawing, because the contacts on row 0 and row 7 beside it must fit inside its fingers, and the pass pairs cannot be narrowed without moving the contacts that pn and p pass under and over. On the extracted netlist the drawn sizes give 142.2 ps against the schematic's 129.8 ps, the difference being the wiring. None of these sizes reaches the kit composition's delay, so the ratio rows stay on the pending list for the sizing study.
 
 Sign-off
 ~~~~~~~~
@@ -511,7 +511,7 @@ From ``signoff run signoff/chord_carry.toml`` (verdict SIGNOFF OPEN):
      - 14 devices and 6 ports match, and the port order is that of the LEF's pins.
    * - pex
      - pass
-     - 5.982 fF and 44 resistors of wiring in the extracted netlist.
+     - 6.010 fF and 44 resistors of wiring in the extracted netlist.
    * - lef
      - pass
      - 6 pins, 5.76 by 3.78 um, and no metal outside a PIN or OBS.
@@ -596,7 +596,7 @@ The timing groups come from the library's functions. Where an output depends on 
    * - leakage
      - VDD current at the operating point, in every input state, and their mean as cell_leakage_power
 
-Energy drawn through an input from its driver is not in the Liberty energy, which counts only the cell's own supply. It is on the pending list (library:miss:review2_liberty_static_input_energy) and is counted by the benches. In the same way the Liberty leakage of cc_xorxnor_1 counts VDD alone, and signoff reports 298.2 pW from all sources at A = B = 1 against the 141.4 pW of VDD.
+Energy drawn through an input from its driver is not in the Liberty energy, which counts only the cell's own supply. It is on the pending list (library:miss:review2_liberty_static_input_energy) and is counted by the benches. In the same way the Liberty leakage of cc_xorxnor_1 counts VDD alone, and signoff reports 285.7 pW from all sources at A = B = 1 against the 129.0 pW of VDD.
 
 The Verilog models in verilog/ are built of gate primitives from each output's function, with ``specify`` paths read from the typical Liberty at 0.3294 ns input transition and 0.0648 pF, the table centre. A group with a ``when`` becomes a conditional path.
 

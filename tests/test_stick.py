@@ -215,8 +215,8 @@ def test_top_bridge_joins_the_split_side_of_its_net_only(tmp_path):
 @pytest.mark.parametrize("width, refused", [(1.24, True), (1.12, False)])
 def test_split_column_needs_room_between_its_stems(tmp_path, width, refused):
     folder = copy_cell(tmp_path, "cc_xorxnor_1")
-    path = folder / "cc_xorxnor_1.spice"
-    path.write_text(path.read_text().replace("sg13_lv_pmos w=1.12u", f"sg13_lv_pmos w={width}u"))
+    edit(folder / "cc_xorxnor_1.spice", "XMP3 pn p VDD VDD sg13_lv_pmos w=0.43u",
+         f"XMP3 pn p VDD VDD sg13_lv_pmos w={width}u")
     if refused:
         with pytest.raises(stick.DrawError, match=r"Gat\.b: poly closer than 0\.18 um"):
             stick.draw("cc_xorxnor_1", folder)
@@ -290,4 +290,37 @@ def test_garbled_path_point_is_refused(tmp_path):
     folder = copy_cell(tmp_path, "cc_xorxnor_1")
     edit(folder / "cc_xorxnor_1.draw.py", '("d7", 1, "pass")', '("d7", 1, "over")')
     with pytest.raises(stick.DrawError, match="path of p has the point"):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+# pn's contact beside the 0.43 um feedback pMOS sits in the wide part of its region,
+# 25 nm toward the wide finger's gate
+def test_contact_shift_moves_the_contact():
+    generator = xorxnor_generator()
+    generator.build()
+    region = generator.regions[7]
+    y = generator.row_y(5)
+    centres = [contact.bbox().center().x for contact in generator.shapes["Cont"].each()
+               if contact.bbox().center().y == y and abs(contact.bbox().center().x - region.centre_x) < 100]
+    assert centres == [region.centre_x - 25]
+
+
+# 25 nm is the whole room: 5 nm less and the contact leaves the wide part (Cnt.c),
+# 5 nm more and it comes within 0.11 um of A's gate (Cnt.f)
+@pytest.mark.parametrize("shift, message", [
+    ("-0.02", r"Cnt\.c: contact of pn at d7 row 5"),
+    ("-0.03", r"Cnt\.f: diffusion contact .* is under 0\.11 um from poly"),
+    ("-0.2", r"Cnt\.f: diffusion contact .* lies on poly"),
+])
+def test_contact_shift_just_past_its_room(tmp_path, shift, message):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", '("horizontal", -0.025)', f'("horizontal", {shift})')
+    with pytest.raises(stick.DrawError, match=message):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+def test_unknown_pad_orientation_is_refused(tmp_path):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    edit(folder / "cc_xorxnor_1.draw.py", '("horizontal", -0.025)', '("sideways", -0.025)')
+    with pytest.raises(stick.DrawError, match="pad d7/5 is 'sideways'"):
         stick.draw("cc_xorxnor_1", folder)
