@@ -37,6 +37,10 @@ SPLIT_FLOOR = 0.5e-12
 
 OUT = ROOT / "build" / "characterise"
 
+# what each point of a timing deck prints, suffixed with the point's index
+POINT_FIGURES = ("delay1", "delay2", "slew1", "slew2", "charge1", "charge2", "level1", "level2",
+                 "static")
+
 
 class CharacteriseError(Exception):
     pass
@@ -143,10 +147,8 @@ def timing_deck(cell, ports, netlist, corner, group, side, points):
               "",
               ".control"]
     for index, point in enumerate(points):
-        start, high_at, fall_at, stop = times(point)
-        names = [f"{kind}_{index}" for kind in
-                 ("delay1", "delay2", "slew1", "slew2", "charge1", "charge2", "level1", "level2",
-                  "static")]
+        start, high_at, _, stop = times(point)
+        names = [f"{kind}_{index}" for kind in POINT_FIGURES]
         lines += [
             f"alter @vin[pulse] = [ {pulse(point, vdd)} ]",
             f"alter cload = {point.load:.6g}",
@@ -179,10 +181,8 @@ def read_points(figures, group, point_list, vdd, where):
     """Delay, slew and internal energy of both output edges at each point (s, s, J)."""
     found = []
     for index, point in enumerate(point_list):
-        names = ("delay1", "delay2", "slew1", "slew2", "charge1", "charge2", "level1", "level2",
-                 "static")
         try:
-            values = {name: figures[f"{name}_{index}"] for name in names}
+            values = {name: figures[f"{name}_{index}"] for name in POINT_FIGURES}
         except KeyError as error:
             raise CharacteriseError(f"{where} point {index}: no {error.args[0]}") from None
         for name, value in values.items():
@@ -297,8 +297,7 @@ def choose(group, centre, corner_results):
 def simulate(run, ports, netlist):
     deck = timing_deck(run.cell, ports, netlist, run.corner, run.group, run.side, run.points)
     expect = [f"{name}_{index}" for index in range(len(run.points))
-              for name in ("delay1", "delay2", "slew1", "slew2", "charge1", "charge2", "level1",
-                           "level2", "static")]
+              for name in POINT_FIGURES]
     where = (f"{run.cell} {run.group.input} to {run.group.output} with {side_text(run.side)} "
              f"at {run.corner.name}")
     try:
