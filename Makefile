@@ -13,10 +13,10 @@ SOURCES := $(wildcard chord_carry/*.py tech/*.py) cells/library.toml
 
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
-.PHONY: all layout lef extract characterise lib verilog views test pytest signoff lclayout-trial clean
+.PHONY: all layout lef extract kit-netlists characterise lib verilog views test pytest signoff lclayout-trial clean
 .SECONDEXPANSION:
 
-all: layout lef lib verilog
+all: layout lef lib verilog kit-netlists
 
 layout: $(CELLS:%=build/gds/%.gds)
 
@@ -44,6 +44,15 @@ verilog: $(MODELS)
 
 build/extracted/%.spice: build/gds/%.gds
 	signoff extract $(CONFIG) $*
+
+# the benches' kit cells, extracted before signoff run starts the benches of
+# both corners together
+kit-netlists: | .venv/ready
+	$(MAKE) $$($(PYTHON) -c 'from chord_carry import bench; print(*bench.bench_kit_cells())' \
+		| tr ' ' '\n' | sed 's|.*|build/extracted/&.spice|')
+
+build/extracted/sg13g2_%.spice:
+	signoff extract $(CONFIG) sg13g2_$*
 
 # one run for every cell and corner, so that the ngspice runs share the cores
 $(RESULTS) &: $(EXTRACTED) $(SOURCES) | .venv/ready

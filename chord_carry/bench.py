@@ -2,6 +2,7 @@
 
 import argparse
 import bisect
+import fcntl
 import json
 import math
 import os
@@ -146,26 +147,49 @@ def kit_cells(entry):
     return list(dict.fromkeys(names))
 
 
+def bench_kit_cells(data=None):
+    """Kit cells that the benches of the laid-out cells simulate, for make to extract first."""
+    data = data or library.load()
+    names = []
+    for name, entry in data["cell"].items():
+        if entry.get("method", "none") != "none" and entry.get("bench"):
+            names += kit_cells(entry)
+    return list(dict.fromkeys(names))
+
+
 def kit_netlists(names, folder=None):
-    """Kit cells from build/extracted, extracted by signoff when missing."""
+    """Kit cells from build/extracted, extracted by signoff when missing.
+
+    signoff refuses two extractions of one cell at a time, and signoff run starts
+    the benches of every corner together, so the check and the extraction hold
+    a lock on the folder.
+    """
     folder = Path(folder) if folder else ROOT / EXTRACTED
     paths = {name: folder / f"{name}.spice" for name in names}
-    missing = [name for name, path in paths.items() if not path.exists()]
-    if missing:
-        try:
-            done = subprocess.run(["signoff", "extract", CONFIG, *missing], cwd=ROOT,
-                                  env={**os.environ, "PDK": KIT}, stdin=subprocess.DEVNULL,
-                                  capture_output=True, text=True)
-        except FileNotFoundError:
-            raise BenchError("signoff is not on PATH") from None
-        if done.returncode:
-            tail = " | ".join((done.stdout + done.stderr).strip().splitlines()[-5:])
-            raise BenchError(f"signoff extract {' '.join(missing)} exited with "
-                             f"{done.returncode}: {tail}")
+    if all(path.exists() for path in paths.values()):
+        return paths
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / ".kit.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        missing = [name for name, path in paths.items() if not path.exists()]
+        if missing:
+            extract(missing)
         still = [name for name in missing if not paths[name].exists()]
         if still:
             raise BenchError(f"signoff extract wrote no netlist for {', '.join(still)}")
     return paths
+
+
+def extract(names):
+    try:
+        done = subprocess.run(["signoff", "extract", CONFIG, *names], cwd=ROOT,
+                              env={**os.environ, "PDK": KIT}, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("signoff is not on PATH") from None
+    if done.returncode:
+        tail = " | ".join((done.stdout + done.stderr).strip().splitlines()[-5:])
+        raise BenchError(f"signoff extract {' '.join(names)} exited with {done.returncode}: {tail}")
 
 
 def setup(name, corner, header, netlist, data=None, netlists=None, period=None):

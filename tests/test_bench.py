@@ -1,5 +1,8 @@
 import bisect
+import os
 import math
+import time
+from concurrent.futures import ThreadPoolExecutor
 from itertools import permutations, product
 
 import pytest
@@ -423,3 +426,46 @@ def test_unknown_corner_exits_non_zero(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert bench.main(["cc_xorxnor_1", "--corner", "fast_1p32V_m40C", "--folder", str(tmp_path)]) != 0
     assert "no corner" in capsys.readouterr().err
+
+
+def test_benches_started_together_extract_a_kit_cell_once(tmp_path, monkeypatch):
+    # signoff refuses a second extraction of a cell while one runs
+    calls = []
+
+    def extract(names):
+        calls.append(list(names))
+        time.sleep(0.3)
+        for name in names:
+            (tmp_path / f"{name}.spice").write_text(f".subckt {name} A Y\n.ends\n")
+
+    monkeypatch.setattr(bench, "extract", extract)
+    with ThreadPoolExecutor(2) as pool:
+        found = list(pool.map(lambda _: bench.kit_netlists(["sg13g2_inv_1"], tmp_path), range(2)))
+    assert calls == [["sg13g2_inv_1"]]
+    assert found[0] == found[1] == {"sg13g2_inv_1": tmp_path / "sg13g2_inv_1.spice"}
+
+
+def test_an_extraction_that_writes_no_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "extract", lambda names: None)
+    with pytest.raises(bench.BenchError, match="wrote no netlist for sg13g2_inv_1"):
+        bench.kit_netlists(["sg13g2_inv_1"], tmp_path)
+
+
+def test_a_failed_extraction_fails_with_its_last_lines(tmp_path, monkeypatch):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "signoff").write_text("#!/bin/sh\necho 'SIGNOFF ERROR: another run is using it'\nexit 2\n")
+    (fake / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    with pytest.raises(bench.BenchError, match="exited with 2: SIGNOFF ERROR: another run"):
+        bench.kit_netlists(["sg13g2_inv_1"], tmp_path / "extracted")
+
+
+def test_kit_cells_to_extract_come_from_laid_out_cells_only():
+    data = {"cell": {
+        "cc_one": {"method": "drawn", "bench": "one", "load": "sg13g2_buf_1",
+                   "kit": ["sg13g2_xor2_1 X=X A=A B=B", "sg13g2_inv_1 Y=Y A=X"]},
+        "cc_two": {"method": "none", "bench": "two", "load": "sg13g2_buf_2",
+                   "kit": ["sg13g2_a22oi_1 Y=Y A1=A A2=B B1=C B2=D"]},
+    }}
+    assert bench.bench_kit_cells(data) == ["sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_xor2_1"]

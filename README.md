@@ -29,6 +29,7 @@ Both commands create their Python environments on first use: `.venv` for the pac
 | target | action |
 |---|---|
 | `make extract` | `signoff extract signoff/chord_carry.toml` on every laid-out cell |
+| `make kit-netlists` | `signoff extract` on the kit cells that the benches of the laid-out cells use (driver, loads, kit compositions), one cell at a time, so that the benches that signoff starts together find them made |
 | `make characterise` | `python -m chord_carry.characterise` on the extracted netlists at both corners, into build/characterise |
 | `make lib` | Liberty files from the characterisation, into build/lib |
 | `make verilog` | Verilog models with delays from the committed typical Liberty, into build/verilog |
@@ -77,4 +78,4 @@ Adoption of an lclayout cell grows every Metal1 shape it adds (end caps, Via1 la
 
 ## CI
 
-.ci/run installs the system packages it uses when they are missing (make, git, patch, iverilog, python3-venv) and stops unless signoff, magic, netgen, ngspice and klayout are on PATH and PDK_ROOT holds ihp-sg13g2. It then creates both Python environments, runs `make -j$(nproc) all` (layout, LEF, extraction, characterisation, Liberty and Verilog), the tests and the sign-off, and prints signoff/pending. The time of each stage is printed as it ends.
+.ci/run installs the system packages it uses when they are missing (make, git, patch, iverilog, python3-venv) and stops unless signoff, magic, netgen, ngspice and klayout are on PATH and PDK_ROOT holds ihp-sg13g2. It then creates both Python environments, runs `make -j$(nproc) all` (layout, LEF, extraction, characterisation, Liberty, Verilog and the benches' kit netlists), the tests and the sign-off, and prints signoff/pending. The time of each stage is printed as it ends.
