@@ -239,9 +239,11 @@ def instance(name, cell, pins, ports):
     return f"{name} {' '.join(pins[port] for port in ports[cell])} {cell}"
 
 
-def kit_instances(setup):
+def kit_instances(setup, nets=None, inner="k_n_", name="xkit"):
+    """The kit composition on nets (port to net), its inner nets prefixed by inner."""
+    if nets is None:
+        nets = {port: net("kit", port) for port in setup.inputs + setup.outputs}
     lines = []
-    ports = set(setup.inputs) | set(setup.outputs)
     for index, text in enumerate(setup.kit):
         cell, *connections = text.split()
         pins = {}
@@ -249,13 +251,13 @@ def kit_instances(setup):
             pin, _, target = connection.partition("=")
             if not pin or not target:
                 raise BenchError(f"{setup.cell}: garbled kit line {text!r}")
-            pins[pin] = net("kit", target) if target in ports else f"k_n_{target.lower()}"
+            pins[pin] = nets[target] if target in nets else f"{inner}{target.lower()}"
         if cell not in setup.ports:
             raise BenchError(f"{setup.cell}: no netlist for kit cell {cell}")
         for rail, target in (("VDD", supply("kit")), ("VSS", "0")):
             if rail in setup.ports[cell]:
                 pins[rail] = target
-        lines.append(instance(f"xkit{index}", cell, pins, setup.ports))
+        lines.append(instance(f"{name}{index}", cell, pins, setup.ports))
     return lines
 
 
