@@ -6,7 +6,8 @@ and "break" between two columns ends both diffusions. A column marked "split"
 cuts its poly between the two devices, so each takes its own gate net, and one
 marked "flip" turns the devices that start a strip end for end. Fingers of one
 strip may differ in width. A path point marked "pass" crosses its own diffusion
-without a contact.
+without a contact, and cN is the middle of gate column N, for Metal1 that
+runs over a gate without contacting it.
 Metal1 runs on rows ROW_PITCH apart, y = row_y(k); the nets, widths and
 contacts come from the schematic and the paths of the drawing.
 """
@@ -552,6 +553,11 @@ class Generator:
             if ref not in self.gate_contacts:
                 raise DrawError(f"{self.drawing.name}: path of {net} names {ref}, which has no contact")
             x = self.gate_contacts[ref][0]
+        elif ref.startswith("c"):
+            number = int(ref[1:])
+            if not 1 <= number <= len(self.columns):
+                raise DrawError(f"{self.drawing.name}: path of {net} names {ref}, which does not exist")
+            x = self.gate_x[number - 1]
         elif ref.startswith("t"):
             x = int(ref[1:]) * um(row.SITE)
         elif ref.startswith("b"):
@@ -693,6 +699,14 @@ class Generator:
         # activ
         for pair in activ.space_check(rules.dbu("Act.b")).each():
             self.fail("Act.b", f"Activ closer than {rules['Act.b']} um at {box_text(pair.bbox())}")
+
+        # the kit's Offgrid checks
+        grid = rules.dbu("grid")
+        layers = {**{name: shapes for name, shapes in self.shapes.items()},
+                  **{f"Metal1 of {net}": shapes for net, shapes in self.net_metal.items()}}
+        for name, shapes in layers.items():
+            for mark in shapes.merged().grid_check(grid, grid).each():
+                self.fail("grid", f"{name} leaves the {rules['grid']} um grid at {box_text(mark.bbox())}")
         self.metal = metal
 
     def finish(self):

@@ -324,3 +324,41 @@ def test_unknown_pad_orientation_is_refused(tmp_path):
     edit(folder / "cc_xorxnor_1.draw.py", '("horizontal", -0.025)', '("sideways", -0.025)')
     with pytest.raises(stick.DrawError, match="pad d7/5 is 'sideways'"):
         stick.draw("cc_xorxnor_1", folder)
+
+
+def test_cells_stay_on_the_drawing_grid():
+    for name in ("cc_maj3_1", "cc_xorxnor_1", "cc_ha_1"):
+        layout, cell, _ = stick.draw(name)
+        for index in layout.layer_indexes():
+            marks = db.Region(cell.begin_shapes_rec(index)).grid_check(5, 5)
+            assert marks.is_empty(), f"{name} {layout.get_info(index)}"
+
+
+# an odd number of 5 nm steps in an inner region puts its middle, and the contacts
+# there, half a step off the grid
+@pytest.mark.parametrize("extra, refused", [("0.01", False), ("0.005", True)])
+def test_space_off_the_grid_is_refused(tmp_path, extra, refused):
+    folder = copy_cell(tmp_path)
+    edit(folder / "cc_maj3_1.draw.py", 'space = {"d2": 0.2,', f'space = {{"d3": {extra}, "d2": 0.2,')
+    if refused:
+        with pytest.raises(stick.DrawError, match=r"grid: .* leaves the 0\.005 um grid"):
+            stick.draw("cc_maj3_1", folder)
+    else:
+        stick.draw("cc_maj3_1", folder)
+
+
+def test_column_reference_is_the_middle_of_its_gate():
+    generator = xorxnor_generator()
+    generator.build()
+    x, _ = generator.point("A", "c5", 4)
+    assert x == generator.gate_x[4]
+    # g5 takes its contact to the right of its gate
+    assert generator.point("A", "g5", 3)[0] == generator.gate_x[4] + (generator.pad - generator.gate) // 2
+
+
+@pytest.mark.parametrize("ref", ["c0", "c8"])
+def test_unknown_column_reference_is_refused(ref):
+    generator = xorxnor_generator()
+    generator.build()
+    with pytest.raises(stick.DrawError, match=f"names {ref}, which does not exist"):
+        generator.point("A", ref, 4)
