@@ -527,6 +527,201 @@ From ``signoff run signoff/chord_carry.toml`` (verdict SIGNOFF OPEN):
 
 The area row stands on the pending list with a reason starting with 'tool:', as cc_maj3_1's does, and tests/test_area.py holds the prBoundary area to the limit. The fault xorxnor_swapped (tests/faults/xorxnor_swapped.patch) exchanges the names X and Y in the cell's drawing. The generator then contacts neither output strap to a drain, and lvs reports both ports unmatched. The logic, liberty and arcs checks pass at both corners. The delay, ratio and PDP rows of the xorxnor_1 bench fail, as Comparison with the kit describes.
 
+cc_ha_1
+-------
+
+cc_ha_1 is a half adder, S = A ^ B and CO = A & B, at drive strength 1. Both outputs come from static CMOS stages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 40
+
+   * - pin
+     - direction
+     - description
+   * - S
+     - output
+     - A ^ B
+   * - CO
+     - output
+     - A & B, which also drives the gates of the S stage
+   * - A
+     - input
+     - data input
+   * - B
+     - input
+     - data input
+   * - VDD
+     - inout
+     - supply, 1.2 V
+   * - VSS
+     - inout
+     - ground
+
+The pins are listed in SPICE order.
+
+Circuit
+~~~~~~~
+
+The cell is the static 14-transistor half adder. A NAND2 forms nand = !(A & B), and an inverter turns it into CO. A NOR2 forms nor = !(A | B), and a second NOR2 forms S = !(nor | CO), which is 1 when exactly one input is 1. The inner node of the NAND2's series nMOS pair is m, and those of the two series pMOS pairs are q (nor) and r (S).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 10 10
+
+   * - stage
+     - devices
+     - w (um)
+     - l (um)
+   * - nand2
+     - XMN1, XMN2, XMP1, XMP2
+     - 0.74 and 1.12
+     - 0.13
+   * - inverter (CO)
+     - XMN3, XMP3
+     - 0.74 and 1.12
+     - 0.13
+   * - nor2 (nor)
+     - XMN4, XMN5, XMP4, XMP5
+     - 0.74 and 1.12
+     - 0.13
+   * - nor2 (S)
+     - XMN6, XMN7, XMP6, XMP7
+     - 0.74 and 1.12
+     - 0.13
+
+Every device has the width of the kit's inverter. S takes three stages from an input through CO and two through nor.
+
+Layout
+~~~~~~
+
+The cell is drawn by the stick-diagram generator in two diffusion strips, 12 sites wide, 5.76 um x 3.78 um = 21.77 um\ :sup:`2` inside its prBoundary. This is the figure cc_ha_1.area_um2 that the lvs check reports, and it meets the area row of 21.8 um\ :sup:`2`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 30
+
+   * - strip
+     - gate columns
+     - NMOS row, PMOS row
+   * - nor2 and nand2
+     - A, B, B, A
+     - VSS nor VSS m nand, nor q VDD nand VDD
+   * - inverter and nor2 (S)
+     - nand, CO, nor
+     - CO VSS S VSS, CO VDD r S
+
+The two B columns are joined by poly below the NMOS fingers and take one contact. A single strip is not possible, because no order of the fourteen devices shares diffusion all the way in both rows. The column order and the Metal1 paths were found by a grid router run outside the library, a CP-SAT model of the generator's rows, region and gate positions and spacings, which also showed that the order with the nand2 and inverter first has no Metal1 route at any width up to 12 sites, because A and B would have to cross the CO strap. The drawing adds 0.09 um of space to every region and 0.13 um to the region beside the S strap, so that gate pads and contact pads keep M1.b from the straps beside them. Inner regions take space in steps of 10 nm, because the generator places contacts at a region's middle and refuses shapes off the kit's 5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 20 20
+
+   * - pin
+     - Metal2 track, x (um)
+     - antenna gate area (um\ :sup:`2`)
+     - antenna diffusion area (um\ :sup:`2`)
+   * - S
+     - 5.28
+     - none
+     - 0.859
+   * - CO
+     - 3.84
+     - 0.2418
+     - 0.7998
+   * - A
+     - 1.44
+     - 0.4836
+     - none
+   * - B
+     - 1.92
+     - 0.4836
+     - none
+
+The antenna areas are those of lef/cc_ha_1.lef, measured on the layout by the build. CO carries both, because it drives the gates of the S stage inside the cell.
+
+lclayout trial
+~~~~~~~~~~~~~~
+
+cc_ha_1 is drawn because no lclayout placer gives a routed cell. The trial (``python -m chord_carry.trial cc_ha_1``, run of 2026-12-20 at 01:43) ran lclayout 0.0.18 once with each placer, with at most 3 placement candidates, 200 routing iterations a candidate and 60 s a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 36 8
+
+   * - cell
+     - placer
+     - iterations
+     - result
+     - time (s)
+   * - cc_ha_1
+     - meta
+     - 200
+     - routing failed on its one placement
+     - 36.4
+   * - cc_ha_1
+     - hierarchical
+     - 45
+     - timed out after 60 s
+     - 60.1
+   * - cc_ha_1
+     - smt
+     - 80
+     - timed out after 60 s
+     - 60.1
+   * - cc_ha_1
+     - flat
+     - 200
+     - routing failed on its one placement
+     - 35.3
+
+Comparison with the kit
+~~~~~~~~~~~~~~~~~~~~~~~
+
+cc_ha_1 is compared with sg13g2_xor2_1 (X=S A=A B=B) beside sg13g2_and2_1 (X=CO A=A B=B). Their area is 23.59 um\ :sup:`2` (14.5152 + 9.072), from the area attributes of the kit's typical Liberty file, against 21.77 um\ :sup:`2` for the cell. The ha_1 bench (12 transitions, set up as for maj3_1, one sg13g2_buf_1 on each output) gives the figures below, from ``signoff run signoff/chord_carry.toml`` of 2026-12-20 at 02:18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - worst delay of S (ps)
+     - 116.6
+     - 188.6
+   * - worst delay of CO (ps)
+     - 93.3
+     - 149.3
+   * - kit composition's worst delay of S (ps)
+     - 92.1
+     - 148.5
+   * - kit composition's worst delay of CO (ps)
+     - 91.6
+     - 148.1
+   * - energy per transition (fJ)
+     - 17.49
+     - 13.97
+   * - kit composition's energy per transition (fJ)
+     - 17.50
+     - 13.91
+   * - kit_delay_ratio
+     - 1.266
+     - 1.269
+   * - kit_energy_ratio
+     - 0.9996
+     - 1.004
+   * - kit_pdp_ratio
+     - 1.266
+     - 1.275
+
+The transition, error and delay rows (220 ps and 350 ps) pass. CO is as fast as the kit's and2, and S is 27 % slower than the kit's xor2, so the delay and PDP ratios fail, and the energy ratio misses its row of 1.0 at slow_1p08V_125C by 0.4 %. The three rows stand on the pending list for the sizing study. The skew between S and CO is 0.20, and no row bounds it for this cell.
+
+Sign-off
+~~~~~~~~
+
+In ``signoff run signoff/chord_carry.toml`` (verdict SIGNOFF OPEN) cc_ha_1 passes drc, abutment, lvs (14 devices and 6 ports), pex, lef and original, and logic, liberty and arcs at both corners. Its area row fails on signoff's bounding box (6.24 um x 4.39 um = 27.39 um\ :sup:`2`) and stands on the pending list with a reason starting with 'tool:', as those of the other cells do.
+
 Extraction and simulation
 -------------------------
 
@@ -627,9 +822,6 @@ The cells below are listed in the library with method "none". None has a schemat
    * - cc_fa_2
      - as cc_fa_1, drive 2
      - cc_fa_1 with two-finger output stages
-   * - cc_ha_1
-     - S = A ^ B, CO = A & B
-     - static 14-transistor adder, S = NOR(NOR(A, B), A & B), CO from NAND2 and inverter
    * - cc_xor3_1
      - X = A ^ B ^ C
      - modules 1 and 2 of the hybrid adder
