@@ -722,6 +722,135 @@ Sign-off
 
 In ``signoff run signoff/chord_carry.toml`` (verdict SIGNOFF OPEN) cc_ha_1 passes drc, abutment, lvs (14 devices and 6 ports), pex, lef and original, and logic, liberty and arcs at both corners. Its area row fails on signoff's bounding box (6.24 um x 4.39 um = 27.39 um\ :sup:`2`) and stands on the pending list with a reason starting with 'tool:', as those of the other cells do.
 
+cc_fa_1 (schematic)
+-------------------
+
+cc_fa_1 is the hybrid full adder of Section III of "A Review of 0.18-um Full Adder Performances for Tree Structured Arithmetic Circuits", with S = A ^ B ^ CI and CO = A&B | B&CI | A&CI at drive strength 1. Its schematic is in cells/cc_fa_1.spice. The cell is not laid out yet (see Layout below), so it has no LEF, Liberty or Verilog view and takes no part in the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 40
+
+   * - pin
+     - direction
+     - description
+   * - S
+     - output
+     - A ^ B ^ CI
+   * - CO
+     - output
+     - A&B | B&CI | A&CI
+   * - A
+     - input
+     - data input, also a source of the pass devices
+   * - B
+     - input
+     - data input, also a source of the pass devices
+   * - CI
+     - input
+     - carry input, also a source of the sum stage's pass devices
+   * - VDD
+     - inout
+     - supply, 1.2 V
+   * - VSS
+     - inout
+     - ground
+
+The pins are listed in SPICE order.
+
+Circuit
+~~~~~~~
+
+The copy of the paper has no figures, so the circuit was rebuilt from the text. Module 1 is the circuit of cc_xorxnor_1 without its inverters: pass pairs form p = A ^ B and pn = !(A ^ B), the feedback pair (XMP3, XMN3) restores their weak levels, and two series pMOS and two series nMOS devices drive pn high at A = B = 0 and p low at A = B = 1. Module 2 forms sn = !(p ^ CI) and inverts it to S. Its transmission gate (XMN6 under p, XMP6 under pn) passes CI to sn where p = 1. Where p = 0, XMP7 passes pn (then 1) to sn while CI = 0, and XMN7 passes p (then 0) while CI = 1, so sn = !CI. Where p = 1, XMP7 and XMN7 pass the same level as the transmission gate, and no state sets two levels on sn. Module 3 is complementary CMOS, cn = !(A&B | CI&p), with A and B in series and CI and p in series in the pull-down, the pairs in parallel in the pull-up, and an inverter to CO. This is equation (5) of the paper, CO = A&B | CI&(A ^ B).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 10 10
+
+   * - stage
+     - devices
+     - w (um)
+     - l (um)
+   * - pass pairs
+     - XMP1, XMP2, XMN1, XMN2
+     - 1.12 and 0.74
+     - 0.13
+   * - feedback pair
+     - XMP3, XMN3
+     - 0.43 and 0.32
+     - 0.13
+   * - series restoring devices
+     - XMP4, XMP5, XMN4, XMN5
+     - 1.12 and 0.74
+     - 0.13
+   * - sum stage
+     - XMN6, XMP6, XMP7, XMN7
+     - 0.74 and 1.12
+     - 0.13
+   * - S inverter
+     - XMN8, XMP8
+     - 0.74 and 1.12
+     - 0.13
+   * - carry stage
+     - XMN9 to XMN12, XMP9 to XMP12
+     - 0.74 and 1.12
+     - 0.13
+   * - CO inverter
+     - XMN13, XMP13
+     - 0.74 and 1.12
+     - 0.13
+
+The cell holds 26 transistors: ten in module 1, six in module 2 and ten in module 3. The feedback pair has the widths of cc_xorxnor_1, and every other device the width of the kit's inverter. The sizing study of Section IV-B will resize it. A carry stage in the multiplexer form of Section III-C, cn = !(p&CI | pn&A), gives the same function without B. On the fa_1 bench below it was slower, 253.9 ps against 237.2 ps at typ_1p20V_25C, so the form of equation (5) is kept.
+
+Schematic figures
+~~~~~~~~~~~~~~~~~
+
+The benches run on the schematic by hand, without wiring, give the figures below (``python -m chord_carry.bench cc_fa_1 --netlist cells/cc_fa_1.spice`` and ``python -m chord_carry.cascade cc_fa_1 --netlist cells/cc_fa_1.spice``, 2026-12-20 between 00:30 and 01:00). The kit composition is 2 sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_inv_1, 45.32 um\ :sup:`2` in the kit's Liberty, extracted as signoff extracts kit cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - fa_1: worst delay over 56 transitions (ps)
+     - 237.2
+     - 381.7
+   * - fa_1: skew
+     - 0.013
+     - 0.005
+   * - fa_1: energy per transition (fJ)
+     - 32.67
+     - 25.77
+   * - fa_1: kit_delay_ratio
+     - 1.042
+     - 1.048
+   * - fa_1: kit_energy_ratio
+     - 1.050
+     - 1.043
+   * - fa_1: kit_pdp_ratio
+     - 1.094
+     - 1.093
+   * - cascade_fa_1: delay, inputs to the fourth adder's last output (ps)
+     - 648.7
+     - 1046.8
+   * - cascade_fa_1: kit_delay_ratio
+     - 1.196
+     - 1.202
+   * - cascade_fa_1: kit_pdp_ratio
+     - 1.264
+     - 1.266
+
+Both benches count no errors. On the schematic the delay rows (300 ps and 480 ps, 900 ps and 1,450 ps) and the skew row pass, and every ratio row fails. In the cascade each cell adder after the first adds about 140 ps against about 115 ps for the kit composition, because CI drives the sources of the sum stage's pass devices as well as gates.
+
+Layout
+~~~~~~
+
+No layout of the cell has been found yet. The lclayout trial (``python -m chord_carry.trial cc_fa_1``, 2026-12-20 at 00:45, every placer, 3 candidates, 200 iterations, 60 s) gave no routed cell: meta, hierarchical and flat stopped with "Graph has been disconnected by removal of reserved nodes (PN)", and smt timed out. A second run of smt and meta with 900 s a run (01:07) ended the same way.
+
+For the generator, no order of the 26 devices shares diffusion in both rows with fewer than four strips unless columns are split, and with at most one split column per strip no three-strip order exists. The four-strip orders are about 18 sites wide before any room for wiring, against the area row of 36.3 um\ :sup:`2` (20 sites). The crossings of p and pn, which leave the pass pairs on opposite rows to the ones that the other modules take them on, and of A, B and CI, which reach three modules, have to be made in Metal1 and poly alone. A grid model of the generator's rows and columns, solved by CP-SAT (a tool outside the library), found no route for the lowest-density orders tried at up to 21 sites, and the search goes on. The cell's rows stay on the pending list with that reason.
+
 Extraction and simulation
 -------------------------
 
@@ -807,7 +936,7 @@ Projected to all eight cells with the run time growing with the transistor count
 Cells not drawn yet
 -------------------
 
-The cells below are listed in the library with method "none". None has a schematic or a layout yet.
+The cells below are listed in the library with method "none". cc_fa_1 has a schematic (see cc_fa_1 (schematic)), and the others have neither a schematic nor a layout yet.
 
 .. list-table::
    :header-rows: 1

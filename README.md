@@ -6,14 +6,14 @@ chord_carry is a library of arithmetic standard cells for IHP SG13G2. It holds t
 |---|---|---|
 | cc_maj3_1 | X = A&B \| B&C \| A&C | drawn |
 | cc_xorxnor_1 | X = A ^ B, Y = !(A ^ B) | drawn |
-| cc_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | listed, method "none" |
+| cc_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | schematic, not laid out |
 | cc_fa_2 | as cc_fa_1, drive 2 | listed, method "none" |
 | cc_ha_1 | S = A ^ B, CO = A & B | drawn |
 | cc_xor3_1 | X = A ^ B ^ C | listed, method "none" |
 | cc_fa28_1 | as cc_fa_1, 28-transistor mirror adder | listed, method "none" |
 | cc_cmp42_1 | 4:2 compressor, S, CY and CO from A, B, C, D and CI | listed, method "none" |
 
-cc_maj3_1, cc_xorxnor_1 and cc_ha_1 are drawn. The other cells are listed in cells/library.toml with method "none" and have no schematic or layout yet. The cells are described in the datasheet in doc/.
+cc_maj3_1, cc_xorxnor_1 and cc_ha_1 are drawn. cc_fa_1 has a schematic but no layout yet. The other cells are listed in cells/library.toml with method "none" and have no schematic or layout yet. The cells are described in the datasheet in doc/.
 
 ## Building and testing
 
@@ -37,7 +37,7 @@ Both commands create their Python environments on first use: `.venv` for the pac
 | `make lclayout-trial` | tries every lclayout placer on each cell with a schematic, adopts the results into the row, runs the kit's DRC deck on them and measures them against the area rows (`python -m chord_carry.trial`); writes only build/trial |
 | `make clean` | removes build/ |
 
-The transitions benches run under `signoff run`, once a corner, as `python -m chord_carry.bench CELL`. By hand, `python -m chord_carry.bench cc_maj3_1 --corner typ_1p20V_25C` runs one on build/extracted and writes its decks and a details.json of every transition into build/bench/CELL/CORNER.
+The transitions benches run under `signoff run`, once a corner, as `python -m chord_carry.bench CELL`. By hand, `python -m chord_carry.bench cc_maj3_1 --corner typ_1p20V_25C` runs one on build/extracted and writes its decks and a details.json of every transition into build/bench/CELL/CORNER. `python -m chord_carry.cascade CELL` runs the cascade bench of an adder, four cells in a ripple beside four kit compositions, with the first adder taken through all 56 transitions, and takes the same options; `--netlist cells/cc_fa_1.spice` runs it on a schematic.
 
 Only the last line `SIGNOFF PASS` of `signoff run` counts as signed off. `SIGNOFF OPEN` means that every failure is on signoff/pending, the list of what is not met yet.
 
