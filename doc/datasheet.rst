@@ -611,7 +611,7 @@ The cell is drawn by the stick-diagram generator in two diffusion strips, 12 sit
      - nand, CO, nor
      - CO VSS S VSS, CO VDD r S
 
-The two B columns are joined by poly below the NMOS fingers and take one contact. A single strip is not possible, because no order of the fourteen devices shares diffusion all the way in both rows. The column order and the Metal1 paths were found by a grid router run outside the library, a CP-SAT model of the generator's rows, region and gate positions and spacings, which also showed that the order with the nand2 and inverter first has no Metal1 route at any width up to 12 sites, because A and B would have to cross the CO strap. The drawing adds 0.09 um of space to every region and 0.13 um to the region beside the S strap, so that gate pads and contact pads keep M1.b from the straps beside them. Inner regions take space in steps of 10 nm, because the generator places contacts at a region's middle and refuses shapes off the kit's 5 nm grid.
+The two B columns are joined by poly below the NMOS fingers and take one contact. A single strip is not possible, because no order of the fourteen devices shares diffusion all the way in both rows. The column order and the Metal1 paths were found by a grid router run outside the library, a CP-SAT model of the generator's rows, region and gate positions and spacings, which also found no route for the order with the nand2 and inverter first at 10 and 11 sites, where A and B would have to cross the CO strap. The drawing adds 0.09 um of space to every region and 0.13 um to the region beside the S strap, so that gate pads and contact pads keep M1.b from the straps beside them. Inner regions take space in steps of 10 nm, because the generator places contacts at a region's middle and refuses shapes off the kit's 5 nm grid.
 
 .. list-table::
    :header-rows: 1
@@ -849,7 +849,7 @@ Layout
 
 No layout of the cell has been found yet. The lclayout trial (``python -m chord_carry.trial cc_fa_1``, 2026-12-20 at 00:45, every placer, 3 candidates, 200 iterations, 60 s) gave no routed cell: meta, hierarchical and flat stopped with "Graph has been disconnected by removal of reserved nodes (PN)", and smt timed out. A second run of smt and meta with 900 s a run (01:07) ended the same way.
 
-For the generator, no order of the 26 devices shares diffusion in both rows with fewer than four strips unless columns are split, and with at most one split column per strip no three-strip order exists. The four-strip orders are about 18 sites wide before any room for wiring, against the area row of 36.3 um\ :sup:`2` (20 sites). The crossings of p and pn, which leave the pass pairs on opposite rows to the ones that the other modules take them on, and of A, B and CI, which reach three modules, have to be made in Metal1 and poly alone. A grid model of the generator's rows and columns, solved by CP-SAT (a tool outside the library), found no route for the lowest-density orders tried at up to 21 sites, and the search goes on. The cell's rows stay on the pending list with that reason.
+For the generator, no order of the 26 devices shares diffusion in both rows with fewer than four strips unless columns are split, and with at most one split column per strip no three-strip order exists. The four-strip orders are about 18 sites wide before any room for wiring, against the area row of 36.3 um\ :sup:`2` (20 sites). The crossings of p and pn, which leave the pass pairs on opposite rows to the ones that the other modules take them on, and of A, B and CI, which reach three modules, have to be made in Metal1 and poly alone. A grid model of the generator's rows and columns, solved by CP-SAT outside the library, found no route for the six four-strip orders of lowest wiring density that were tried at 24 sites. The model is stricter than the generator in places (it found no route for cc_xorxnor_1's own order until it allowed a wire through a break off the break's middle, as that drawing does), so these runs do not show that no route exists. The same model found no route at 17 sites for any of the 66 orders of cc_xor3_1 (modules 1 and 2 and an inverter, in three strips with straight or split columns) that it was given. With its pad rules switched off, three of four of those orders still had no route and the fourth was undecided after 120 s, which points to the crossings rather than the spacing. The cell's rows stay on the pending list with that reason.
 
 Extraction and simulation
 -------------------------
