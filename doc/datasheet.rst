@@ -611,7 +611,7 @@ The cell is drawn by the stick-diagram generator in two diffusion strips, 12 sit
      - nand, CO, nor
      - CO VSS S VSS, CO VDD r S
 
-The two B columns are joined by poly below the NMOS fingers and take one contact. A single strip is not possible, because no order of the fourteen devices shares diffusion all the way in both rows. The column order and the Metal1 paths were found by a grid router run outside the library, a CP-SAT model of the generator's rows, region and gate positions and spacings, which also found no route for the order with the nand2 and inverter first at 10 and 11 sites, where A and B would have to cross the CO strap. The drawing adds 0.09 um of space to every region and 0.13 um to the region beside the S strap, so that gate pads and contact pads keep M1.b from the straps beside them. Inner regions take space in steps of 10 nm, because the generator places contacts at a region's middle and refuses shapes off the kit's 5 nm grid.
+The two B columns are joined by poly below the NMOS fingers and take one contact. A single strip is not possible, because no order of the fourteen devices shares diffusion all the way in both rows. The column order and the Metal1 paths were found by a grid router run outside the library, a CP-SAT model of the generator's rows, region and gate positions and spacings, which also found no route for the order with the nand2 and inverter first at 10 and 11 sites, where A and B would have to cross the CO strap. The drawing adds 0.09 um of space to every region and 0.13 um to the region between the CO and nor gates of the S stage, so that gate pads and contact pads keep M1.b from the straps beside them. Inner regions take space in steps of 10 nm, because the generator places contacts at a region's middle and refuses shapes off the kit's 5 nm grid.
 
 .. list-table::
    :header-rows: 1
