@@ -239,7 +239,7 @@ def instance(name, cell, pins, ports):
     return f"{name} {' '.join(pins[port] for port in ports[cell])} {cell}"
 
 
-def kit_instances(setup, nets=None, inner="k_n_", name="xkit"):
+def kit_instances(setup, nets=None, inner="k_n_", name="xkit", rail=None):
     """The kit composition on nets (port to net), its inner nets prefixed by inner."""
     if nets is None:
         nets = {port: net("kit", port) for port in setup.inputs + setup.outputs}
@@ -254,9 +254,9 @@ def kit_instances(setup, nets=None, inner="k_n_", name="xkit"):
             pins[pin] = nets[target] if target in nets else f"{inner}{target.lower()}"
         if cell not in setup.ports:
             raise BenchError(f"{setup.cell}: no netlist for kit cell {cell}")
-        for rail, target in (("VDD", supply("kit")), ("VSS", "0")):
-            if rail in setup.ports[cell]:
-                pins[rail] = target
+        for port, target in (("VDD", rail or supply("kit")), ("VSS", "0")):
+            if port in setup.ports[cell]:
+                pins[port] = target
         lines.append(instance(f"{name}{index}", cell, pins, setup.ports))
     return lines
 
@@ -537,8 +537,8 @@ def figures(setup, found, result=None):
     return result
 
 
-def show(result):
-    for name in FIGURES:
+def show(result, names=FIGURES):
+    for name in names:
         if name in result:
             value = result[name]
             print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")

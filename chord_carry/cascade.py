@@ -3,11 +3,11 @@
 import argparse
 import os
 import sys
-from dataclasses import replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from chord_carry import ROOT, bench, library, ngspice, sequences
-from chord_carry.bench import BenchError, Side, instance, supply
+from chord_carry.bench import BenchError, instance, supply
 
 FOLDER = "build/cascade"
 
@@ -15,8 +15,19 @@ STAGES = 4
 CARRY_IN = "CI"
 CARRY_OUT = "CO"
 
+FIGURES = ("transitions", "errors", "delay_ps", "energy_fj", "power_first_uw", "pdp_first_fj",
+           "kit_delay_ratio", "kit_energy_ratio", "kit_pdp_ratio")
+
 # adders 2 to 4 propagate, so the first adder's carry ripples through all four
 HOLD = {"A": 1, "B": 0}
+
+# adder 1 has a supply of its own, so that its power can be told from the others'
+FIRST = "_adder1"
+
+
+@dataclass
+class Side(bench.Side):
+    first: float = None
 
 
 # set-up
@@ -104,6 +115,7 @@ def deck(setup, vectors, reference=False):
     lines += ["", "* supplies"]
     for side in bench.SIDES:
         lines += [f"v{side} {supply(side)} 0 {vdd:g}",
+                  f"v{side}{FIRST} {supply(side, FIRST)} 0 {vdd:g}",
                   f"v{side}_drive {supply(side, '_drive')} 0 {vdd:g}"]
     lines += [f"vfirst {supply('first')} 0 {vdd:g}", f"vload {supply('load')} 0 {vdd:g}"]
 
@@ -130,12 +142,14 @@ def deck(setup, vectors, reference=False):
         lines += ["", "* cell cascade"]
         for stage in range(1, STAGES + 1):
             lines.append(instance(f"xcell{stage}", setup.cell,
-                                  {**stage_nets(setup, "cell", stage), "VDD": supply("cell"),
+                                  {**stage_nets(setup, "cell", stage),
+                                   "VDD": supply("cell", FIRST if stage == 1 else ""),
                                    "VSS": "0"}, setup.ports))
         lines += ["", "* kit cascade"]
         for stage in range(1, STAGES + 1):
             lines += bench.kit_instances(setup, stage_nets(setup, "kit", stage),
-                                         inner=f"k{stage}_n_", name=f"xkit{stage}_")
+                                         inner=f"k{stage}_n_", name=f"xkit{stage}_",
+                                         rail=supply("kit", FIRST if stage == 1 else ""))
 
         # the load's output is left open, because buf_1 has two stages and a load there
         # would not reach its input
@@ -154,7 +168,7 @@ def deck(setup, vectors, reference=False):
     if reference:
         drawn = [f"{side}_drive" for side in bench.SIDES]
     else:
-        drawn = [name for side in bench.SIDES for name in (side, f"{side}_drive")]
+        drawn = [name for side in bench.SIDES for name in (side, f"{side}{FIRST}", f"{side}_drive")]
     lines += ["", ".control", "set numdgt=12", f"tran {bench.STEP:.9g} {stop:.9g}"]
     for name in drawn:
         lines += [f"meas tran q_{name} integ i(v{name}) from={start:.9g} to={stop:.9g}",
@@ -253,7 +267,7 @@ def simulate(setup, folder, vectors=None):
     vectors = vectors or bench.vectors_for(setup.inputs)
     count = len(vectors) - 1
     duration = count * setup.period
-    names = [f"q_{side}" for side in bench.SIDES] + [f"q_{side}_drive" for side in bench.SIDES]
+    names = [f"q_{side}{part}" for side in bench.SIDES for part in ("", FIRST, "_drive")]
     charges = ngspice.run(deck(setup, vectors), folder / bench.MAIN, names)
     reference = ngspice.run(deck(setup, vectors, reference=True), folder / bench.REFERENCE,
                             [f"q_{side}_drive" for side in bench.SIDES])
@@ -261,10 +275,18 @@ def simulate(setup, folder, vectors=None):
     found = {}
     for side in bench.SIDES:
         errors, delays, input_times = judge(waves, side, setup, vectors)
-        found[side] = Side(errors, delays, input_times,
-                           bench.energy(charges, reference, side, setup.corner.vdd) / count,
-                           duration)
+        first = first_energy(charges, reference, side, setup.corner.vdd)
+        others = -charges[f"q_{side}"] * setup.corner.vdd
+        found[side] = Side(errors, delays, input_times, (first + others) / count, duration,
+                           first / count)
     return found
+
+
+def first_energy(charges, reference, side, vdd):
+    """Energy (J) of adder 1 alone: its own supply and what the drivers draw less the unloaded
+    drivers, as the transitions bench counts a cell's energy."""
+    return (-charges[f"q_{side}{FIRST}"] * vdd - charges[f"q_{side}_drive"] * vdd
+            + reference[f"q_{side}_drive"] * vdd)
 
 
 def figures(setup, found, result=None):
@@ -276,6 +298,11 @@ def figures(setup, found, result=None):
     result["errors"] = cell.errors
     result["delay_ps"] = cell.worst() * 1e12
     result["energy_fj"] = cell.energy * 1e15
+    if cell.first is None or cell.first <= 0:
+        raise BenchError(f"the first adder's energy {cell.first} J is not positive")
+    power = cell.first * count / cell.duration
+    result["power_first_uw"] = power * 1e6
+    result["pdp_first_fj"] = power * cell.worst() * 1e15
     if kit.errors:
         raise BenchError(f"the kit cascade of {setup.cell} errs in {kit.errors} vectors, "
                          f"so no ratio to it means anything")
@@ -320,10 +347,10 @@ def main(argv=None):
         bench.record(chosen, found, folder / "details.json")
         figures(chosen, found, result)
     except (BenchError, ngspice.NgspiceError, library.LibraryError) as error:
-        bench.show(result)
+        bench.show(result, FIGURES)
         print(f"cascade {options.cell}: {error}", file=sys.stderr)
         return 1
-    bench.show(result)
+    bench.show(result, FIGURES)
     return 0
 
 

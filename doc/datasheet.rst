@@ -805,7 +805,7 @@ The cell holds 26 transistors: ten in module 1, six in module 2 and ten in modul
 Schematic figures
 ~~~~~~~~~~~~~~~~~
 
-The benches run on the schematic by hand, without wiring, give the figures below (``python -m chord_carry.bench cc_fa_1 --netlist cells/cc_fa_1.spice`` and ``python -m chord_carry.cascade cc_fa_1 --netlist cells/cc_fa_1.spice``, 2026-12-20 between 00:30 and 01:00). The kit composition is 2 sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_inv_1, 45.32 um\ :sup:`2` in the kit's Liberty, extracted as signoff extracts kit cells.
+The benches run on the schematic by hand, without wiring, give the figures below (``python -m chord_carry.bench cc_fa_1 --netlist cells/cc_fa_1.spice`` and ``python -m chord_carry.cascade cc_fa_1 --netlist cells/cc_fa_1.spice``, 2026-12-20 between 00:30 and 01:00, and the cascade again at 03:38 for the first adder's power). The kit composition is 2 sg13g2_xor2_1, sg13g2_a22oi_1 and sg13g2_inv_1, 45.32 um\ :sup:`2` in the kit's Liberty, extracted as signoff extracts kit cells.
 
 .. list-table::
    :header-rows: 1
@@ -841,8 +841,14 @@ The benches run on the schematic by hand, without wiring, give the figures below
    * - cascade_fa_1: kit_pdp_ratio
      - 1.264
      - 1.266
+   * - cascade_fa_1: power of the first adder (uW)
+     - 18.57
+     - 14.66
+   * - cascade_fa_1: the first adder's power times the cascade delay (fJ)
+     - 12.05
+     - 15.35
 
-Both benches count no errors. On the schematic the delay rows (300 ps and 480 ps, 900 ps and 1,450 ps) and the skew row pass, and every ratio row fails. In the cascade each cell adder after the first adds about 140 ps against about 115 ps for the kit composition, because CI drives the sources of the sum stage's pass devices as well as gates.
+Both benches count no errors. The first adder's power is drawn from its own supply and through the input drivers, less the drivers alone, as the fa_1 bench counts a cell's energy. It holds more than half of the cascade's energy, because the first adder takes every transition and the others switch only when the carry ripples. On the schematic the delay rows (300 ps and 480 ps, 900 ps and 1,450 ps) and the skew row pass, and every ratio row fails. In the cascade each cell adder after the first adds about 140 ps against about 115 ps for the kit composition, because CI drives the sources of the sum stage's pass devices as well as gates.
 
 Layout
 ~~~~~~

@@ -168,7 +168,7 @@ def test_carry_ripples_from_each_adder_to_the_next_on_both_sides():
     for before, after in zip(cells, cells[1:]):
         assert after["CI"] == before["CO"]
     assert len({pins["CO"] for pins in cells}) == 4
-    assert {pins["VDD"] for pins in cells} == {"vdd_cell"}
+    assert {pins["VDD"] for pins in cells} == {"vdd_cell", "vdd_cell_adder1"}
 
     kits = [kit_nets(found, setup, stage) for stage in range(1, 5)]
     assert kits[0]["CI"] == "k1_ci"
@@ -176,7 +176,7 @@ def test_carry_ripples_from_each_adder_to_the_next_on_both_sides():
         assert after["CI"] == before["CO"]
     assert [nets["CO"] for nets in kits] == ["k1_co", "k2_co", "k3_co", "k4_co"]
     kit_supplies = {pins["VDD"] for name, (_, pins) in found.items() if name.startswith("xkit")}
-    assert kit_supplies == {"vdd_kit"}
+    assert kit_supplies == {"vdd_kit", "vdd_kit_adder1"}
 
 
 def test_inner_nets_of_the_kit_composition_are_unique_per_adder():
@@ -332,11 +332,14 @@ def test_worst_delay_over_transitions_in_either_order(order):
     values = {1: (300e-12, "CO"), 2: (650e-12, "S"), 3: (500e-12, "CO")}
     delays = {(index, values[index][1]): values[index][0] for index in order}
     moved = {index: {"A": 0.0} for index in order}
-    cell = bench.Side(0, delays, moved, 50e-15, 6e-9)
-    kit = bench.Side(0, {(1, "CO"): 500e-12, (2, "S"): 200e-12}, moved, 100e-15, 6e-9)
+    cell = cascade.Side(0, delays, moved, 50e-15, 6e-9, 20e-15)
+    kit = cascade.Side(0, {(1, "CO"): 500e-12, (2, "S"): 200e-12}, moved, 100e-15, 6e-9, 40e-15)
     result = cascade.figures(plain(), {"cell": cell, "kit": kit})
     assert result["transitions"] == 3
     assert result["delay_ps"] == pytest.approx(650)
+    # 3 x 20 fJ over 6 ns is 10 uW, and 10 uW over 650 ps is 6.5 fJ
+    assert result["power_first_uw"] == pytest.approx(10)
+    assert result["pdp_first_fj"] == pytest.approx(6.5)
     assert result["kit_delay_ratio"] == pytest.approx(1.3)
     assert result["kit_energy_ratio"] == pytest.approx(0.5)
     assert result["kit_pdp_ratio"] == pytest.approx(0.65)
@@ -344,20 +347,49 @@ def test_worst_delay_over_transitions_in_either_order(order):
 
 def test_a_kit_cascade_in_error_fails_after_the_cell_figures():
     moved = {1: {"A": 0.0}}
-    cell = bench.Side(2, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9)
-    kit = bench.Side(1, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9)
+    cell = cascade.Side(2, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9, 20e-15)
+    kit = cascade.Side(1, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9, 20e-15)
     result = {}
     with pytest.raises(bench.BenchError, match="kit cascade"):
         cascade.figures(plain(), {"cell": cell, "kit": kit}, result)
-    assert list(result) == ["transitions", "errors", "delay_ps", "energy_fj"]
+    assert list(result) == ["transitions", "errors", "delay_ps", "energy_fj", "power_first_uw",
+                            "pdp_first_fj"]
     assert result["errors"] == 2
 
 
 def test_a_cascade_with_no_delay_fails():
     moved = {1: {"A": 0.0}}
-    cell = bench.Side(1, {}, moved, 50e-15, 2e-9)
+    cell = cascade.Side(1, {}, moved, 50e-15, 2e-9, 20e-15)
     with pytest.raises(bench.BenchError, match="no delay was measured"):
         cascade.figures(plain(), {"cell": cell, "kit": cell})
+
+
+def test_every_figure_is_printed_in_order(capsys):
+    moved = {1: {"A": 0.0}, 2: {"A": 0.0}}
+    cell = cascade.Side(0, {(1, "CO"): 300e-12, (2, "S"): 400e-12}, moved, 50e-15, 4e-9, 20e-15)
+    result = cascade.figures(plain(), {"cell": cell, "kit": cell})
+    bench.show(result, cascade.FIGURES)
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == list(cascade.FIGURES)
+
+
+@pytest.mark.parametrize("first", [None, 0.0, -1e-18])
+def test_a_first_adder_without_positive_energy_fails(first):
+    moved = {1: {"A": 0.0}}
+    cell = cascade.Side(0, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9, first)
+    with pytest.raises(bench.BenchError, match="first adder's energy"):
+        cascade.figures(plain(), {"cell": cell, "kit": cell})
+
+
+def test_adder_one_has_a_supply_of_its_own_on_both_sides():
+    setup = fixture()
+    found = instances(cascade.deck(setup, [(0, 0, 0), (1, 1, 0)]), setup)
+    assert found["xcell1"][1]["VDD"] == "vdd_cell_adder1"
+    assert {found[f"xcell{stage}"][1]["VDD"] for stage in (2, 3, 4)} == {"vdd_cell"}
+    kit = {name: pins["VDD"] for name, (cell, pins) in found.items()
+           if name.startswith("xkit") and "VDD" in pins}
+    assert {pin for name, pin in kit.items() if name.startswith("xkit1_")} == {"vdd_kit_adder1"}
+    assert {pin for name, pin in kit.items() if not name.startswith("xkit1_")} == {"vdd_kit"}
 
 
 # waveform files
@@ -441,6 +473,14 @@ def test_ripple_delay_and_energy_of_the_rc_adder_by_hand(tmp_path):
                 for stage in range(4) for output in ("S", "CO")
                 if after[stage][output] > before[stage][output])
     assert result["energy_fj"] == pytest.approx(drawn / 5 * 1e15, rel=0.02)
+
+    # adder 1 alone: the rises of its own outputs, over the five 2 ns vectors
+    first = sum(CAPACITANCE[output] * VDD ** 2
+                for before, after in zip(levels, levels[1:]) for output in ("S", "CO")
+                if after[0][output] > before[0][output])
+    power = first / (5 * setup.period)
+    assert result["power_first_uw"] == pytest.approx(power * 1e6, rel=0.02)
+    assert result["pdp_first_fj"] == pytest.approx(power * hand_delay(-1) * 1e15, rel=0.03)
     for name in ("kit_delay_ratio", "kit_energy_ratio", "kit_pdp_ratio"):
         assert result[name] == pytest.approx(1, abs=1e-3)
 
