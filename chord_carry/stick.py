@@ -702,8 +702,7 @@ class Generator:
 
         # the kit's Offgrid checks
         grid = rules.dbu("grid")
-        layers = {**{name: shapes for name, shapes in self.shapes.items()},
-                  **{f"Metal1 of {net}": shapes for net, shapes in self.net_metal.items()}}
+        layers = {**self.shapes, **{f"Metal1 of {net}": shapes for net, shapes in self.net_metal.items()}}
         for name, shapes in layers.items():
             for mark in shapes.merged().grid_check(grid, grid).each():
                 self.fail("grid", f"{name} leaves the {rules['grid']} um grid at {box_text(mark.bbox())}")
