@@ -329,20 +329,24 @@ def deck(setup, vectors, reference=False):
                         {load_in: net(side, output), load_out: f"{net(side, output)}_open{index}",
                          "VDD": supply("load"), "VSS": "0"}, setup.ports))
 
-    start = times[1]
     if reference:
         drawn = [f"{side}_drive" for side in SIDES]
     else:
         drawn = [name for side in SIDES for name in (side, f"{side}_drive")]
-    lines += ["", ".control", "set numdgt=12", f"tran {STEP:.9g} {stop:.9g}"]
+    lines += control(drawn, times[1], stop, None if reference else traces(setup))
+    return "\n".join(lines)
+
+
+def control(drawn, start, stop, traces=None):
+    """The transient, the charge of each supply named in drawn, and the waveforms of traces."""
+    lines = ["", ".control", "set numdgt=12", f"tran {STEP:.9g} {stop:.9g}"]
     for name in drawn:
         lines += [f"meas tran q_{name} integ i(v{name}) from={start:.9g} to={stop:.9g}",
                   f"print q_{name}"]
-    if not reference:
+    if traces:
         lines += ["set wr_singlescale", "set wr_vecnames",
-                  f"wrdata {WAVES} " + " ".join(f"v({trace})" for trace in traces(setup))]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+                  f"wrdata {WAVES} " + " ".join(f"v({trace})" for trace in traces)]
+    return lines + [".endc", ".end", ""]
 
 
 def traces(setup):
@@ -558,12 +562,12 @@ def record(setup, found, path):
 
 # command
 
-def arguments(argv):
-    parser = argparse.ArgumentParser(prog="python -m chord_carry.bench")
+def arguments(argv, prog="bench", folder=FOLDER):
+    parser = argparse.ArgumentParser(prog=f"python -m chord_carry.{prog}")
     parser.add_argument("cell")
     parser.add_argument("--corner", help="a corner of the limits file (by hand)")
     parser.add_argument("--netlist", help="default build/extracted/CELL.spice")
-    parser.add_argument("--folder", help="default build/bench/CELL/CORNER")
+    parser.add_argument("--folder", help=f"default {folder}/CELL/CORNER")
     parser.add_argument("--period", type=float, help="vector period in ns")
     return parser.parse_args(argv)
 
@@ -583,12 +587,13 @@ def from_environment():
         raise BenchError(f"a SIGNOFF_ setting is not a number: {error}") from None
 
 
-def main(argv=None):
-    options = arguments(argv)
+def command(argv, prog, folder, setup, simulate, figures, names):
+    """Run a bench from the command line or under signoff, and print its figures."""
+    options = arguments(argv, prog, folder)
     result = {}
     try:
         if "SIGNOFF_CORNER" in os.environ:
-            corner, header, netlist, folder = from_environment()
+            corner, header, netlist, run_folder = from_environment()
         else:
             known = corners()
             name = options.corner or next(iter(known))
@@ -597,22 +602,26 @@ def main(argv=None):
             corner = known[name]
             header = hand_header(corner)
             netlist = ROOT / EXTRACTED / f"{options.cell}.spice"
-            folder = ROOT / FOLDER / options.cell / corner.name
+            run_folder = ROOT / folder / options.cell / corner.name
         netlist = Path(options.netlist) if options.netlist else netlist
-        folder = Path(options.folder) if options.folder else folder
+        run_folder = Path(options.folder) if options.folder else run_folder
         if options.period is not None:
             corner = replace(corner, period=options.period / 1e9)
 
         chosen = setup(options.cell, corner, header, netlist)
-        found = simulate(chosen, folder)
-        record(chosen, found, folder / "details.json")
+        found = simulate(chosen, run_folder)
+        record(chosen, found, run_folder / "details.json")
         figures(chosen, found, result)
     except (BenchError, ngspice.NgspiceError, library.LibraryError) as error:
-        show(result)
-        print(f"bench {options.cell}: {error}", file=sys.stderr)
+        show(result, names)
+        print(f"{prog} {options.cell}: {error}", file=sys.stderr)
         return 1
-    show(result)
+    show(result, names)
     return 0
+
+
+def main(argv=None):
+    return command(argv, "bench", FOLDER, setup, simulate, figures, FIGURES)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 """Cascade bench: four adders in a ripple beside the same ripple of their kit composition."""
 
-import argparse
-import os
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
-from chord_carry import ROOT, bench, library, ngspice, sequences
+from chord_carry import bench, ngspice, sequences
 from chord_carry.bench import BenchError, instance, supply
 
 FOLDER = "build/cascade"
@@ -164,19 +162,11 @@ def deck(setup, vectors, reference=False):
                         {load_in: target, load_out: f"{target}_open{index}",
                          "VDD": supply("load"), "VSS": "0"}, setup.ports))
 
-    start = times[1]
     if reference:
         drawn = [f"{side}_drive" for side in bench.SIDES]
     else:
         drawn = [name for side in bench.SIDES for name in (side, f"{side}{FIRST}", f"{side}_drive")]
-    lines += ["", ".control", "set numdgt=12", f"tran {bench.STEP:.9g} {stop:.9g}"]
-    for name in drawn:
-        lines += [f"meas tran q_{name} integ i(v{name}) from={start:.9g} to={stop:.9g}",
-                  f"print q_{name}"]
-    if not reference:
-        lines += ["set wr_singlescale", "set wr_vecnames",
-                  f"wrdata {bench.WAVES} " + " ".join(f"v({trace})" for trace in traces(setup))]
-    lines += [".endc", ".end", ""]
+    lines += bench.control(drawn, times[1], stop, None if reference else traces(setup))
     return "\n".join(lines)
 
 
@@ -312,46 +302,8 @@ def figures(setup, found, result=None):
 
 # command
 
-def arguments(argv):
-    parser = argparse.ArgumentParser(prog="python -m chord_carry.cascade")
-    parser.add_argument("cell")
-    parser.add_argument("--corner", help="a corner of the limits file (by hand)")
-    parser.add_argument("--netlist", help="default build/extracted/CELL.spice")
-    parser.add_argument("--folder", help="default build/cascade/CELL/CORNER")
-    parser.add_argument("--period", type=float, help="vector period in ns")
-    return parser.parse_args(argv)
-
-
 def main(argv=None):
-    options = arguments(argv)
-    result = {}
-    try:
-        if "SIGNOFF_CORNER" in os.environ:
-            corner, header, netlist, folder = bench.from_environment()
-        else:
-            known = bench.corners()
-            name = options.corner or next(iter(known))
-            if name not in known:
-                raise BenchError(f"no corner {name}; the limits give {', '.join(known)}")
-            corner = known[name]
-            header = bench.hand_header(corner)
-            netlist = ROOT / bench.EXTRACTED / f"{options.cell}.spice"
-            folder = ROOT / FOLDER / options.cell / corner.name
-        netlist = Path(options.netlist) if options.netlist else netlist
-        folder = Path(options.folder) if options.folder else folder
-        if options.period is not None:
-            corner = replace(corner, period=options.period / 1e9)
-
-        chosen = setup(options.cell, corner, header, netlist)
-        found = simulate(chosen, folder)
-        bench.record(chosen, found, folder / "details.json")
-        figures(chosen, found, result)
-    except (BenchError, ngspice.NgspiceError, library.LibraryError) as error:
-        bench.show(result, FIGURES)
-        print(f"cascade {options.cell}: {error}", file=sys.stderr)
-        return 1
-    bench.show(result, FIGURES)
-    return 0
+    return bench.command(argv, "cascade", FOLDER, setup, simulate, figures, FIGURES)
 
 
 if __name__ == "__main__":
