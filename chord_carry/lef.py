@@ -32,7 +32,7 @@ class Macro:
     width: int
     height: int
     pins: list
-    obstructions: list
+    obstructions: dict
 
 
 def write_lef(gds_path, cell_name, out_path, outputs, pins, antenna=None):
@@ -158,7 +158,10 @@ def extract(gds_path, cell_name, outputs, pins):
                               [rectangles(region, f"pin {name}")
                                for _, region in sorted(ports[name].items())]))
 
-    obstructions = rectangles(metal - pin_shapes, "Metal1")
+    # internal Metal2 jumpers and their vias block those layers too
+    obstructions = {"Metal1": rectangles(metal - pin_shapes, "Metal1")}
+    for name in ("Via1", "Metal2"):
+        obstructions[name] = rectangles(shapes(layout, cell, name), name)
     return Macro(cell_name, nm(outline.right), nm(outline.top), macro_pins, obstructions)
 
 
@@ -215,9 +218,12 @@ def render(macro, source):
             lines.append("    END")
         lines.append(f"  END {pin.name}")
 
-    if macro.obstructions:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {rect_text(rect)} ;" for rect in macro.obstructions]
+    if any(macro.obstructions.values()):
+        lines.append("  OBS")
+        for layer, rects in macro.obstructions.items():
+            if rects:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [f"      RECT {rect_text(rect)} ;" for rect in rects]
         lines.append("  END")
 
     lines += [f"END {macro.name}", "", "END LIBRARY", ""]

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -45,11 +46,16 @@ def rule_file(kit=KIT):
             / "sg13g2_tech_default.json")
 
 
+def extra_rule_file(kit=KIT):
+    return kit_root(kit) / "libs.tech" / "klayout" / "tech" / "drc" / "docs" / "extra_rules.md"
+
+
 class Rules:
     """Rule values by the deck's names (M1.b or M1_b), in um."""
 
-    def __init__(self, path=None, kit=KIT):
+    def __init__(self, path=None, kit=KIT, extra=None):
         path = Path(path) if path else rule_file(kit)
+        self.extra_path = Path(extra) if extra else extra_rule_file(kit)
         try:
             data = json.loads(path.read_text())
         except FileNotFoundError:
@@ -63,12 +69,32 @@ class Rules:
 
     def __getitem__(self, name):
         key = name.replace(".", "_")
+        # the table keeps Metal2 to Metal5 under one name, Mn
         if key not in self.values:
-            raise RuleError(f"rule {name} is missing from {self.path}")
+            key = re.sub(r"^M[2-5]_", "Mn_", key)
+        if key not in self.values:
+            return self.extra(name)
         value = self.values[key]
         if not isinstance(value, (int, float)):
             raise RuleError(f"rule {name} in {self.path} is not a number: {value!r}")
         return float(value)
+
+    def extra(self, name):
+        """A value that only the deck's extra rules hold (M2.c1 and the like), from their table."""
+        try:
+            text = self.extra_path.read_text()
+        except FileNotFoundError:
+            raise RuleError(f"rule {name} is missing from {self.path}, "
+                            f"and the extra rule table {self.extra_path} is missing") from None
+        for line in text.splitlines():
+            cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+            if len(cells) == 3 and cells[0] == name:
+                try:
+                    return float(cells[2])
+                except ValueError:
+                    raise RuleError(f"rule {name} in {self.extra_path} is not a number: "
+                                    f"{cells[2]!r}") from None
+        raise RuleError(f"rule {name} is missing from {self.path} and {self.extra_path}")
 
     def dbu(self, name):
         return round(self[name] / DBU)

@@ -9,7 +9,9 @@ strip may differ in width. A path point marked "pass" crosses its own diffusion
 without a contact, and cN is the middle of gate column N, for Metal1 that
 runs over a gate without contacting it.
 Metal1 runs on rows ROW_PITCH apart, y = row_y(k); the nets, widths and
-contacts come from the schematic and the paths of the drawing.
+contacts come from the schematic and the paths of the drawing. A jumper joins
+two points of a net's Metal1 through Via1 and a vertical piece of Metal2 on a
+Metal2 track; a horizontal piece needs the mark "horizontal".
 """
 
 import runpy
@@ -43,6 +45,7 @@ BREAK = "break"
 SPLIT = "split"
 FLIP = "flip"
 PASS = "pass"
+HORIZONTAL = "horizontal"
 
 # poly bridges outside the Metal1 rows: above the PMOS or below the NMOS fingers
 EDGE_BRIDGES = ("top", "bottom")
@@ -75,6 +78,7 @@ class Drawing:
     bridges: list = field(default_factory=list)
     space: dict = field(default_factory=dict)
     pads: dict = field(default_factory=dict)
+    jumpers: dict = field(default_factory=dict)
 
 
 def load_drawing(path):
@@ -87,7 +91,7 @@ def load_drawing(path):
             raise DrawError(f"{path.name} has no {key}")
     return Drawing(path.name.split(".")[0], values["columns"], values["paths"], values["gates"],
                    values["pins"], values.get("bridges", []), values.get("space", {}),
-                   values.get("pads", {}))
+                   values.get("pads", {}), values.get("jumpers", {}))
 
 
 class Generator:
@@ -283,6 +287,7 @@ class Generator:
         self.draw_diffusion(wanted)
         self.draw_gates()
         self.draw_paths()
+        self.draw_jumpers()
         self.draw_pins()
         self.check()
         return self.finish()
@@ -559,7 +564,10 @@ class Generator:
                 raise DrawError(f"{self.drawing.name}: path of {net} names {ref}, which does not exist")
             x = self.gate_x[number - 1]
         elif ref.startswith("t"):
-            x = int(ref[1:]) * um(row.SITE)
+            number = int(ref[1:])
+            if not 0 <= number <= self.sites:
+                raise DrawError(f"{self.drawing.name}: path of {net} names {ref}, which is outside the cell")
+            x = number * um(row.SITE)
         elif ref.startswith("b"):
             number = int(ref[1:])
             if not 1 <= number <= len(self.breaks):
@@ -593,6 +601,74 @@ class Generator:
                                         f"({x1 * DBU:.3f}, {y1 * DBU:.3f}) and ({x2 * DBU:.3f}, {y2 * DBU:.3f})")
                     self.add_metal(net, db.Box(min(x1, x2) - half, min(y1, y2) - half,
                                                max(x1, x2) + half, max(y1, y2) + half))
+
+    def jumper_ends(self, net, entry):
+        """Both ends of a jumper in dbu, and whether it is marked horizontal."""
+        name = self.drawing.name
+        if not isinstance(entry, (tuple, list)) or len(entry) not in (2, 3):
+            raise DrawError(f"{name}: jumper of {net} is {entry!r}, not two path points")
+        if len(entry) == 3 and entry[2] != HORIZONTAL:
+            raise DrawError(f"{name}: jumper of {net} is marked {entry[2]!r}")
+        ends = []
+        for end in entry[:2]:
+            # (ref, row) or (ref, row, offset in um), the offset moving the Via1 off the row
+            if (not isinstance(end, (tuple, list)) or len(end) not in (2, 3) or not isinstance(end[0], str)
+                    or isinstance(end[1], bool) or not isinstance(end[1], int)
+                    or (len(end) == 3 and not isinstance(end[2], (int, float)))):
+                raise DrawError(f"{name}: jumper of {net} has the end {end!r}")
+            x, y = self.point(net, end[0], end[1])
+            ends.append((x, y + (um(end[2]) if len(end) == 3 else 0)))
+        return ends, len(entry) == 3
+
+    def draw_jumpers(self):
+        rules = self.rules
+        name = self.drawing.name
+        site = um(row.SITE)
+        via = rules.dbu("V1.a")
+        width = max(rules.dbu("M2.a"), via + 2 * rules.dbu("M2.c"))
+        reach = via // 2 + rules.dbu("M2.c1")
+        land_x, land_y = row.landing(rules)
+        pin_tracks = {spec[0]: pin for pin, spec in self.drawing.pins.items()}
+        self.metal2, self.vias, self.jumpers, self.metal2_notes = {}, {}, [], []
+        if not isinstance(self.drawing.jumpers, dict):
+            raise DrawError(f"{name}: jumpers must map nets to lists of jumpers")
+
+        for net, entries in self.drawing.jumpers.items():
+            if not isinstance(entries, (list, tuple)):
+                raise DrawError(f"{name}: jumpers of {net} must be a list")
+            for entry in entries:
+                ends, horizontal = self.jumper_ends(net, entry)
+                (x1, y1), (x2, y2) = ends
+                for x, y in ends:
+                    if x % site:
+                        self.fail("track", f"jumper of {net} ends at x {x * DBU:.3f} um, "
+                                           f"{(x % site) * DBU:.3f} um off the Metal2 tracks")
+                    if x // site in pin_tracks:
+                        self.fail("track", f"jumper of {net} lands on track {x // site} "
+                                           f"(x {x * DBU:.3f} um), which holds pin {pin_tracks[x // site]}")
+                if horizontal:
+                    if y1 != y2 or x1 == x2:
+                        self.fail("track", f"horizontal Metal2 of {net} does not run along one row")
+                    left, right = min(x1, x2), max(x1, x2)
+                    box = db.Box(left - reach, y1 - width // 2, right + reach, y1 + width // 2)
+                    tracks = ", ".join(str(track) for track in range(left // site, right // site + 1))
+                    self.metal2_notes.append(
+                        f"horizontal Metal2 of {net} at y {y1 * DBU:.3f} um, {box.width() * DBU:.3f} um "
+                        f"long, crosses tracks {tracks}")
+                else:
+                    if x1 != x2 or y1 == y2:
+                        self.fail("track", f"jumper of {net} from ({x1 * DBU:.3f}, {y1 * DBU:.3f}) to "
+                                           f"({x2 * DBU:.3f}, {y2 * DBU:.3f}) is not vertical")
+                    box = db.Box(x1 - width // 2, min(y1, y2) - reach, x1 + width // 2, max(y1, y2) + reach)
+                    self.metal2_notes.append(
+                        f"Metal2 jumper of {net} on track {x1 // site} (x {x1 * DBU:.3f} um), "
+                        f"y {box.bottom * DBU:.3f} to {box.top * DBU:.3f} um")
+                self.metal2.setdefault(net, db.Region()).insert(box)
+                for x, y in ends:
+                    self.vias.setdefault(net, db.Region()).insert(
+                        db.Box(x - via // 2, y - via // 2, x + via // 2, y + via // 2))
+                    self.add_metal(net, db.Box(x - land_x // 2, y - land_y // 2, x + land_x // 2, y + land_y // 2))
+                self.jumpers.append((net, ends))
 
     def draw_pins(self):
         width, height = row.landing(self.rules)
@@ -633,9 +709,11 @@ class Generator:
             for polygon in metal[net].each():
                 if polygon.area() < rules["M1.d"] / DBU / DBU:
                     self.fail("M1.d", f"{net} piece {box_text(polygon.bbox())} is under {rules['M1.d']} um2")
-            if metal[net].count() != 1:
-                pieces = ", ".join(box_text(polygon.bbox()) for polygon in metal[net].each())
-                self.fail("open", f"Metal1 of {net} is in {metal[net].count()} pieces: {pieces}")
+            groups = self.joined(net, metal[net])
+            if len(groups) != 1:
+                pieces = "; ".join(", ".join(box_text(polygon.bbox()) for polygon in group)
+                                   for group in groups)
+                self.fail("open", f"Metal1 of {net} is in {len(groups)} pieces, with its jumpers: {pieces}")
         for first in range(len(nets)):
             for second in range(first + 1, len(nets)):
                 a, b = metal[nets[first]], metal[nets[second]]
@@ -646,6 +724,8 @@ class Generator:
                 for pair in a.separation_check(b, rules.dbu("M1.b")).each():
                     self.fail("M1.b", f"Metal1 of {nets[first]} {box_text(pair.first.bbox())} is under "
                                       f"{rules['M1.b']} um from {nets[second]} {box_text(pair.second.bbox())}")
+
+        self.check_metal2()
 
         # contacts
         conts = self.shapes["Cont"]
@@ -708,11 +788,62 @@ class Generator:
                 self.fail("grid", f"{name} leaves the {rules['grid']} um grid at {box_text(mark.bbox())}")
         self.metal = metal
 
+    def joined(self, net, metal):
+        """Metal1 pieces of a net, grouped by the jumpers that join them."""
+        pieces = list(metal.each())
+        group = list(range(len(pieces)))
+
+        def find(index):
+            while group[index] != index:
+                index = group[index]
+            return index
+
+        for owner, ends in self.jumpers:
+            if owner != net:
+                continue
+            found = [next(index for index, piece in enumerate(pieces) if piece.inside(db.Point(x, y)))
+                     for x, y in ends]
+            group[find(found[0])] = find(found[1])
+        groups = {}
+        for index, piece in enumerate(pieces):
+            groups.setdefault(find(index), []).append(piece)
+        return list(groups.values())
+
+    def check_metal2(self):
+        rules = self.rules
+        metal2 = {net: shapes.merged() for net, shapes in self.metal2.items()}
+        nets = sorted(metal2)
+        for net in nets:
+            for pair in metal2[net].width_check(rules.dbu("M2.a")).each():
+                self.fail("M2.a", f"Metal2 of {net} is narrower than {rules['M2.a']} um at {box_text(pair.bbox())}")
+            for pair in metal2[net].space_check(rules.dbu("M2.b")).each():
+                self.fail("M2.b", f"Metal2 of {net} has a gap under {rules['M2.b']} um at {box_text(pair.bbox())}")
+            for polygon in metal2[net].each():
+                if polygon.area() < rules["M2.d"] / DBU / DBU:
+                    self.fail("M2.d", f"Metal2 of {net} {box_text(polygon.bbox())} is under {rules['M2.d']} um2")
+        for first in range(len(nets)):
+            for second in range(first + 1, len(nets)):
+                a, b = metal2[nets[first]], metal2[nets[second]]
+                if not a.interacting(b).is_empty():
+                    self.fail("short", f"Metal2 of {nets[first]} and {nets[second]} touch at "
+                                       f"{box_text(a.interacting(b).bbox())}")
+                for pair in a.separation_check(b, rules.dbu("M2.b")).each():
+                    self.fail("M2.b", f"Metal2 of {nets[first]} {box_text(pair.first.bbox())} is under "
+                                      f"{rules['M2.b']} um from {nets[second]} {box_text(pair.second.bbox())}")
+        vias = db.Region()
+        for shapes in self.vias.values():
+            vias += shapes
+        for pair in vias.merged().space_check(rules.dbu("V1.b")).each():
+            self.fail("V1.b", f"Via1 closer than {rules['V1.b']} um at {box_text(pair.bbox())}")
+
     def finish(self):
         layout, cell = self.layout, self.cell
         width = row.Template(self.rules).draw(layout, cell, self.sites)
         for name, shapes in self.shapes.items():
             cell.shapes(row.layer(layout, name)).insert(shapes.merged())
+        for name, nets in (("Metal2", self.metal2), ("Via1", self.vias)):
+            for shapes in nets.values():
+                cell.shapes(row.layer(layout, name)).insert(shapes.merged())
         ports = [port for port in self.schematic.ports if port not in RAILS.values()]
         for net, shapes in self.net_metal.items():
             cell.shapes(row.layer(layout, "Metal1")).insert(shapes.merged())
@@ -731,15 +862,22 @@ class Generator:
         return layout, cell, width
 
 
-def draw(name, cells_dir=None, rules=None):
+def generator(name, cells_dir=None, rules=None):
     cells_dir = Path(cells_dir) if cells_dir else ROOT / "cells"
     drawing = load_drawing(cells_dir / f"{name}.draw.py")
     schematic = spice.read(cells_dir / f"{name}.spice", name)
-    return Generator(drawing, schematic, rules).build()
+    return Generator(drawing, schematic, rules)
+
+
+def draw(name, cells_dir=None, rules=None):
+    return generator(name, cells_dir, rules).build()
 
 
 def write(name, out, cells_dir=None, rules=None):
-    layout, cell, _ = draw(name, cells_dir, rules)
+    drawn = generator(name, cells_dir, rules)
+    layout, cell, _ = drawn.build()
+    for note in drawn.metal2_notes:
+        print(f"{name}: {note}")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(out))

@@ -124,6 +124,15 @@ def check_margins(layout, cell, rules=None):
             if box.left - left < margin or right - box.right < margin:
                 raise RowError(f"{name}: {layer_name} {box} is closer than {margin * DBU:.3f} um "
                                f"to a side (half of its spacing rule)")
+    # Metal2 jumpers and their vias keep half their spacing from the sides
+    for layer_name, rule in (("Metal2", "M2.b"), ("Via1", "V1.b")):
+        margin = rules.dbu(rule) / 2
+        for polygon in region(layout, cell, layer_name).each():
+            box = polygon.bbox()
+            if box.left - left < margin or right - box.right < margin:
+                raise RowError(f"{name}: {layer_name} {box} is closer than {margin * DBU:.3f} um "
+                               f"to a side (half of {rule})")
+
     half = rules.dbu("M1.e_w") // 2
     wide = shapes["Metal1"].sized(-half).sized(half)
     for polygon in shapes["Metal1"].each():

@@ -5,9 +5,9 @@ from chord_carry import ROOT, drc, stick
 
 CASES = ROOT / "tests" / "cases" / "drc"
 
-# the widest fingers of the row template (R3) and a three-high stack with a
-# contact on every gate (L1), side by side in one row
-PROBES = ["cc_widest_1", "cc_stack3_1"]
+# the widest fingers of the row template (R3), a three-high stack with a
+# contact on every gate (L1) and a Metal2 jumper, side by side in one row
+PROBES = [("cc_widest_1", CASES), ("cc_stack3_1", CASES), ("cc_jumper_1", ROOT / "tests" / "cases" / "jumper")]
 
 
 @pytest.fixture(scope="module")
@@ -17,8 +17,8 @@ def drc_run(tmp_path_factory):
     layout.dbu = 0.001
     top = layout.create_cell("cc_probe_row")
     x = 0
-    for name in PROBES:
-        drawn, cell, width = stick.draw(name, CASES)
+    for name, folder in PROBES:
+        drawn, cell, width = stick.draw(name, folder)
         target = layout.create_cell(name)
         target.copy_tree(cell)
         top.insert(db.CellInstArray(target.cell_index(), db.Trans(db.Vector(x, 0))))
@@ -33,6 +33,6 @@ def test_kit_deck_ran(drc_run):
     assert "Total DRC Run time" in (folder / "drc.log").read_text()
 
 
-def test_widest_fingers_and_contacted_stack_are_clean(drc_run):
+def test_widest_fingers_contacted_stack_and_jumper_are_clean(drc_run):
     _, violations = drc_run
     assert violations == {}, f"kit DRC found {violations}"

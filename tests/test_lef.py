@@ -126,6 +126,23 @@ def test_label_beside_pin_on_same_metal(tmp_path):
     assert [0.31, 1.85, 0.5, 2.1] in rects_in(section(text, "  OBS", "  END"))
 
 
+# an internal jumper: Via1 at both ends of a vertical Metal2 piece
+def test_metal2_and_via1_are_obstructions(tmp_path):
+    jumper = [("Metal2", box(0.86, 0.495, 1.06, 1.3)), ("Via1", box(0.865, 0.545, 1.055, 0.735)),
+              ("Via1", box(0.865, 1.06, 1.055, 1.25))]
+    text = write_lef(make_cell(tmp_path / "cell.gds", extra=jumper), "cc_test_1", tmp_path / "out.lef",
+                     ["Y"], PINS)
+    obstructions = section(text, "  OBS", "  END")
+    layers = [line.split()[1] for line in obstructions if line.startswith("    LAYER")]
+    assert layers == ["Metal1", "Via1", "Metal2"]
+    via1 = obstructions.index("    LAYER Via1 ;")
+    metal2 = obstructions.index("    LAYER Metal2 ;")
+    assert rects_in(obstructions[via1:metal2]) == [[0.865, 0.545, 1.055, 0.735], [0.865, 1.06, 1.055, 1.25]]
+    assert rects_in(obstructions[metal2:]) == [[0.86, 0.495, 1.06, 1.3]]
+    for name in ("A", "Y"):
+        assert "LAYER Metal2" not in "\n".join(section(text, f"  PIN {name}", f"  END {name}"))
+
+
 def test_antenna_statements(tmp_path):
     text = write_lef(make_cell(tmp_path / "cell.gds"), "cc_test_1", tmp_path / "out.lef",
                      ["Y"], PINS, antenna={"A": ["ANTENNAGATEAREA 0.2418 LAYER Metal1 ;"]})

@@ -1,9 +1,10 @@
+import json
 import shutil
 
 import klayout.db as db
 import pytest
 
-from chord_carry import ROOT, library, spice, stick
+from chord_carry import ROOT, library, rules, spice, stick
 
 CELLS = ROOT / "cells"
 
@@ -367,3 +368,204 @@ def test_unknown_column_reference_is_refused(ref):
     generator.build()
     with pytest.raises(stick.DrawError, match=f"names {ref}, which does not exist"):
         generator.point("A", ref, 4)
+
+
+# Metal2 jumpers, on a buffer whose inner node n climbs from row 0 to row 5 on track 1
+
+JUMPER = ROOT / "tests" / "cases" / "jumper"
+
+
+def copy_jumper(tmp_path):
+    for suffix in (".spice", ".draw.py"):
+        shutil.copy(JUMPER / f"cc_jumper_1{suffix}", tmp_path / f"cc_jumper_1{suffix}")
+    return tmp_path
+
+
+def jumper_generator(folder=JUMPER, rules=None):
+    drawn = stick.generator("cc_jumper_1", folder, rules)
+    drawn.build()
+    return drawn
+
+
+def test_jumper_draws_metal2_and_two_vias():
+    drawn = jumper_generator()
+    metal2 = drawn.metal2["n"].merged()
+    assert metal2.count() == 1
+    box = metal2.bbox()
+    assert box.center().x == 480
+    assert box.width() == 200
+    # Via1 at rows 0 and 5, with the endcap enclosure beyond both
+    assert (box.bottom, box.top) == (drawn.row_y(0) - 95 - 50, drawn.row_y(5) + 95 + 50)
+    assert drawn.vias["n"].merged().count() == 2
+    assert drawn.metal2_notes == ["Metal2 jumper of n on track 1 (x 0.480 um), y 0.495 to 2.485 um"]
+
+
+def test_jumper_shapes_reach_the_layout():
+    layout, cell, _ = stick.draw("cc_jumper_1", JUMPER)
+    for name, count in (("Metal2", 1), ("Via1", 2)):
+        shapes = db.Region(cell.begin_shapes_rec(layout.find_layer(*rules.LAYERS[name])))
+        assert shapes.merged().count() == count
+
+
+# without the jumper's landing the row 0 piece is under M1.d, so it runs on to column 1
+def test_net_without_its_jumper_is_open(tmp_path):
+    folder = copy_jumper(tmp_path)
+    edit(folder / "cc_jumper_1.draw.py", 'jumpers = {"n": [(("t1", 0), ("t1", 5))]}', "")
+    edit(folder / "cc_jumper_1.draw.py", '[("d0", 0), ("t1", 0)]', '[("d0", 0), ("c1", 0)]')
+    with pytest.raises(stick.DrawError, match=r"open: Metal1 of n is in 2 pieces"):
+        stick.draw("cc_jumper_1", folder)
+
+
+# the jumper over gate column 1, moved onto track 2 by the room in d0 (A's pin goes to track 1)
+def jumper_over_gate(folder, room):
+    path = folder / "cc_jumper_1.draw.py"
+    edit(path, '"n": [[("d0", 0), ("t1", 0)], [("d0", 5), ("g2", 5), ("g2", 3)]]',
+         '"n": [[("d0", 0), ("c1", 0)], [("d0", 5), ("g2", 5), ("g2", 3)]]')
+    edit(path, '"A": [[("g1", 3), ("t2", 3)]]', '"A": [[("g1", 3), ("t1", 3)]]')
+    edit(path, '(("t1", 0), ("t1", 5))', '(("c1", 0), ("c1", 5))')
+    edit(path, '"d0": 0.2, "d1": 0.1, "d2": 0.34', f'"d0": {room}, "d1": 0.1, "d2": 0.095')
+    edit(path, '"A": (2, 3),', '"A": (1, 3),')
+
+
+# on the track the jumper is drawn, and its landing then comes within M1.b of VSS's pad,
+# which the variant does not make room for
+def test_jumper_just_on_its_track_passes_the_track_check(tmp_path):
+    folder = copy_jumper(tmp_path)
+    jumper_over_gate(folder, 0.445)
+    drawn = stick.generator("cc_jumper_1", folder)
+    with pytest.raises(stick.DrawError, match=r"M1\.b: Metal1 of VSS"):
+        drawn.build()
+    assert drawn.metal2["n"].bbox().center().x == 960
+
+
+def test_jumper_just_off_its_track_is_refused(tmp_path):
+    folder = copy_jumper(tmp_path)
+    jumper_over_gate(folder, 0.45)
+    with pytest.raises(stick.DrawError, match=r"track: jumper of n ends at x 0\.965 um, 0\.005 um off the Metal2 tracks"):
+        stick.draw("cc_jumper_1", folder)
+
+
+def test_jumper_on_a_pin_track_is_refused(tmp_path):
+    folder = copy_jumper(tmp_path)
+    edit(folder / "cc_jumper_1.draw.py", '(("t1", 0), ("t1", 5))', '(("t2", 0), ("t2", 5))')
+    with pytest.raises(stick.DrawError, match=r"track: jumper of n lands on track 2 \(x 0\.960 um\), which holds pin A"):
+        stick.draw("cc_jumper_1", folder)
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('(("t1", 0), ("t3", 5))', "is not vertical"),
+    ('(("t1", 0), ("t1", 0))', "is not vertical"),
+    ('(("t1", 0), ("t1", 5), "diagonal")', "is marked 'diagonal'"),
+    ('(("t1", 0),)', r"is \(\('t1', 0\),\), not two path points"),
+    ('(("t1", 0), ("t1",))', r"has the end \('t1',\)"),
+    ('(("t1", 0), ("t1", "top"))', r"has the end \('t1', 'top'\)"),
+    ('(("t1", 0), ("t9", 5))', "names t9, which is outside the cell"),
+    ('(("t1", 0), ("t1", 5), "horizontal")', "horizontal Metal2 of n does not run along one row"),
+])
+def test_garbled_jumper_is_refused(tmp_path, entry, message):
+    folder = copy_jumper(tmp_path)
+    edit(folder / "cc_jumper_1.draw.py", '(("t1", 0), ("t1", 5))', entry)
+    with pytest.raises(stick.DrawError, match=message):
+        stick.draw("cc_jumper_1", folder)
+
+
+@pytest.mark.parametrize("text", ['jumpers = [(("t1", 0), ("t1", 5))]', 'jumpers = {"n": (("t1", 0), ("t1", 5))}'])
+def test_jumper_table_of_the_wrong_shape_is_refused(tmp_path, text):
+    folder = copy_jumper(tmp_path)
+    edit(folder / "cc_jumper_1.draw.py", 'jumpers = {"n": [(("t1", 0), ("t1", 5))]}', text)
+    with pytest.raises(stick.DrawError, match="jumper"):
+        stick.draw("cc_jumper_1", folder)
+
+
+# a horizontal piece needs the mark, and the build names its length and the tracks it crosses
+def test_horizontal_piece_is_reported():
+    drawn = jumper_generator()
+    drawn.drawing.jumpers = {"n": [(("t1", 0), ("t3", 0), "horizontal")]}
+    drawn.draw_jumpers()
+    assert drawn.metal2_notes == ["horizontal Metal2 of n at y 0.640 um, 1.250 um long, crosses tracks 1, 2, 3"]
+    assert drawn.metal2["n"].bbox().height() == 200
+
+
+def rules_with(tmp_path, **values):
+    """The kit's rule values with some of them changed, keyed as in the kit's table (Mn_b)."""
+    source = rules.rule_file()
+    data = json.loads(source.read_text())
+    data["drc_rules"].update(values)
+    path = tmp_path / "rules.json"
+    path.write_text(json.dumps(data))
+    return rules.Rules(path)
+
+
+# the jumper is 0.2 um wide and spans rows 0 to 5 with its end caps: 0.2 x 1.99 um = 0.398 um2
+@pytest.mark.parametrize("area, refused", [(0.398, False), (0.3985, True)])
+def test_jumper_area_just_met_and_just_broken(tmp_path, area, refused):
+    changed = rules_with(tmp_path, Mn_d=area)
+    if refused:
+        with pytest.raises(stick.DrawError, match=r"M2\.d: Metal2 of n .* is under 0\.3985 um2"):
+            stick.draw("cc_jumper_1", JUMPER, changed)
+    else:
+        stick.draw("cc_jumper_1", JUMPER, changed)
+
+
+# track 1's jumper keeps 0.38 um from the left side, which half of M2.b must not exceed
+@pytest.mark.parametrize("space, refused", [(0.76, False), (0.77, True)])
+def test_jumper_margin_to_the_side(tmp_path, space, refused):
+    changed = rules_with(tmp_path, Mn_b=space)
+    if refused:
+        with pytest.raises(stick.DrawError, match=r"Metal2 .* is closer than 0\.385 um to a side \(half of M2\.b\)"):
+            stick.draw("cc_jumper_1", JUMPER, changed)
+    else:
+        stick.draw("cc_jumper_1", JUMPER, changed)
+
+
+def two_pieces(drawn, gap, layer):
+    first = db.Box(0, 0, 200, 1000) if layer == "Metal2" else db.Box(0, 0, 190, 190)
+    second = first.moved(first.width() + gap, 0)
+    if layer == "Metal2":
+        drawn.metal2 = {"a": db.Region(first), "b": db.Region(second)}
+        drawn.vias = {}
+    else:
+        drawn.metal2 = {}
+        drawn.vias = {"a": db.Region(first), "b": db.Region(second)}
+    drawn.check_metal2()
+
+
+@pytest.mark.parametrize("layer, rule, limit", [("Metal2", r"M2\.b", 210), ("Via1", r"V1\.b", 220)])
+def test_metal2_and_via_spacing_just_met_and_just_broken(layer, rule, limit):
+    drawn = jumper_generator()
+    two_pieces(drawn, limit, layer)
+    with pytest.raises(stick.DrawError, match=rule):
+        two_pieces(drawn, limit - 5, layer)
+
+
+def test_metal2_width_just_met_and_just_broken():
+    drawn = jumper_generator()
+    drawn.vias = {}
+    drawn.metal2 = {"a": db.Region(db.Box(0, 0, 200, 1000))}
+    drawn.check_metal2()
+    drawn.metal2 = {"a": db.Region(db.Box(0, 0, 195, 1000))}
+    with pytest.raises(stick.DrawError, match=r"M2\.a: Metal2 of a is narrower than 0\.2 um"):
+        drawn.check_metal2()
+
+
+def test_metal2_of_two_nets_touching_is_a_short():
+    drawn = jumper_generator()
+    drawn.vias = {}
+    drawn.metal2 = {"a": db.Region(db.Box(0, 0, 200, 1000)), "b": db.Region(db.Box(200, 0, 400, 1000))}
+    with pytest.raises(stick.DrawError, match="short: Metal2 of a and b touch"):
+        drawn.check_metal2()
+
+
+# A passes on row 1 above the landing on row 0, whose 0.21 um height leaves 0.155 um, so
+# the Via1 must move down off the row; 25 nm is just enough
+@pytest.mark.parametrize("offset, refused", [(0.025, False), (0.02, True)])
+def test_landing_beside_the_next_row(tmp_path, offset, refused):
+    folder = copy_jumper(tmp_path)
+    path = folder / "cc_jumper_1.draw.py"
+    edit(path, '"A": [[("g1", 3), ("t2", 3)]]', '"A": [[("g1", 3), ("t2", 3)], [("t2", 3), ("t2", 1), ("d0", 1)]]')
+    edit(path, '(("t1", 0), ("t1", 5))', f'(("t1", 0, -{offset}), ("t1", 5))')
+    if refused:
+        with pytest.raises(stick.DrawError, match=r"M1\.b: Metal1 of A .* is under 0\.18 um from n"):
+            stick.draw("cc_jumper_1", folder)
+    else:
+        stick.draw("cc_jumper_1", folder)
