@@ -1,5 +1,6 @@
 """Figures of the routed multiplier block: cell counts, cell area against the Liberty
-areas of its netlist, and setup slack at both corners from OpenSTA."""
+areas of its netlist, wire length, vias and violations of its detailed route, and setup
+slack at both corners from OpenSTA."""
 
 import argparse
 import json
@@ -104,6 +105,48 @@ def check_area(liberty_total, reported, tolerance=AREA_TOLERANCE):
     return difference
 
 
+def log_section(text, start, end, log):
+    """The lines after the one start line of a log, up to the next line that matches end."""
+    found = list(re.finditer(start, text, re.M))
+    if len(found) != 1:
+        raise BlockError(f"{log} has {len(found)} lines matching {start!r}, not one")
+    rest = text[found[0].end():]
+    stop = re.search(end, rest, re.M)
+    return rest[:stop.start()] if stop else rest
+
+
+def log_figure(section, label, unit, log):
+    found = re.findall(rf"^{re.escape(label)}(.*)$", section, re.M)
+    if len(found) != 1:
+        raise BlockError(f"{log} gives {len(found)} lines {label!r} where one is expected")
+    value = re.fullmatch(rf"([0-9]+){re.escape(unit)}\.\s*", found[0])
+    if value is None:
+        raise BlockError(f"{log}: {label!r} is followed by {found[0]!r}, not a whole number")
+    return int(value.group(1))
+
+
+def route_figures(log):
+    """Wire length and vias of the finished detailed route, and its violations after the
+    0th iteration, before the router repairs them."""
+    try:
+        text = Path(log).read_text()
+    except FileNotFoundError:
+        raise BlockError(f"detailed-route log {log} is missing") from None
+
+    # every iteration prints its own totals, so take those after the route is complete
+    finished = log_section(text, r"^\[INFO DRT-0198\] Complete detail routing\.[ \t\r]*$", r"^\[INFO ", log)
+
+    # the progress lines can give fewer violations than the iteration's DRT-0199 line
+    # (they left out 16 Recheck markers in the run of 2026-12-20), so the count comes from DRT-0199
+    zeroth = log_section(text, r"^\[INFO DRT-0195\] Start 0th optimization iteration\.[ \t\r]*$",
+                         r"^\[INFO DRT-019[58]\]", log)
+
+    return {"wire_length_um": log_figure(finished, "Total wire length = ", " um", log),
+            "vias": log_figure(finished, "Total number of vias = ", "", log),
+            "violations_before_repair": log_figure(zeroth, "[INFO DRT-0199]   Number of violations = ",
+                                                   "", log)}
+
+
 def run_sta(corner, folder, results=RESULTS, timeout=TIMEOUT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -161,7 +204,8 @@ def figures(folder, results=RESULTS, logs=LOGS):
     reported, utilisation = design_area(logs / "6_report.log")
     found = {"cells": dict(sorted(counts.items())), "cell_area_um2": round(total, 2),
              "design_area_um2": reported, "utilisation_pct": utilisation,
-             "area_difference": check_area(total, reported)}
+             "area_difference": check_area(total, reported),
+             "route": route_figures(logs / "5_2_route.log")}
     for corner in CORNERS:
         found[corner] = read_sta(run_sta(corner, folder, results))
     return found
@@ -179,6 +223,9 @@ def main(argv=None):
     Path(options.folder, "figures.json").write_text(json.dumps(found, indent=1) + "\n")
     print(f"cell area {found['cell_area_um2']} um2 by Liberty, {found['design_area_um2']} um2 by ORFS "
           f"({found['utilisation_pct']} % utilisation)")
+    route = found["route"]
+    print(f"detailed route: {route['wire_length_um']} um of wire, {route['vias']} vias, "
+          f"{route['violations_before_repair']} violations after the 0th iteration")
     for corner in CORNERS:
         sta = found[corner]
         print(f"{corner}: setup slack {sta['setup_slack_ns']} ns, hold slack {sta['hold_slack_ns']} ns, "

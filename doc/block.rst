@@ -140,6 +140,30 @@ Critical path in ngspice
 
 The run of 2026-12-20 at 11:37 gives 2869.2 ps in ngspice against 3113.4 ps from STA, a ratio of 0.922. The stages of the library's cells are 2 to 3 % slower in ngspice than their Liberty gives (cc_maj3_1 129.4 ps against 126.2 ps, cc_ha_1 95.8 ps against 92.9 ps). Most stages of the kit's cells are faster in ngspice than the kit's Liberty gives, sg13g2_xor2_1 stages by up to 14 %, sg13g2_a22oi_1 stages by 6 to 11 % and the clock-to-Q of sg13g2_dfrbpq_1 by 10 %, so most of the difference comes from the kit's cells.
 
+Detailed route
+~~~~~~~~~~~~~~
+
+``python -m chord_carry.block`` also reads three figures from the flow's detailed-route log (5_2_route.log). The wire length and the via count are those the router prints once the route is complete (DRT-0198). The violation count is the one it prints after its 0th iteration (DRT-0199), before the repair iterations, and it includes the Recheck markers, which the progress lines of an iteration can leave out. A missing log, a missing line or a line that does not end in a whole number fails the report.
+
+The three figures are to be compared from landing to landing. A cell whose own Metal2 leaves the router less room shows up in them as it joins the block.
+
+.. list-table:: Detailed route of the ORFS run of 2026-12-20 at 15:35
+   :header-rows: 1
+   :widths: 30 14
+
+   * - figure
+     - value
+   * - wire length
+     - 6808 um
+   * - vias
+     - 1909
+   * - violations after the 0th iteration
+     - 62
+
+The time of the run is that of its detailed-route log. Its violations fell to 26, 11 and 0 after the 1st, 2nd and 3rd iterations. ``python -m chord_carry.block`` on this run gives the same cell area, slack and critical path as the run of 11:32 above.
+
+The router's wire length agrees with the centre lines of the paths in the routed database, cut to whole um. tests/test_block.py reads the signal nets' wires back from 6_final.odb through OpenROAD's Python odb API and requires the router's via count and its length in whole um. For this run the read-back gives 1909 vias and 6808.6 um. OpenROAD's report_wire_length measures the wires differently, so it is not held against the router. Its lengths by net (``-detailed_route``) add up the drawn wire shapes rather than their centre lines, patches included, and come to 6946.3 um for this run, while its summary by layer gives 6805.2 um.
+
 Shuttle DRC
 -----------
 

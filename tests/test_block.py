@@ -1,3 +1,7 @@
+import os
+import re
+import subprocess
+
 import pytest
 
 from chord_carry import ROOT, block, drc, shuttle
@@ -76,6 +80,125 @@ def test_case_netlist_against_its_report_fails():
     total = block.cell_area(counts, block.liberty_areas([CASES / "small.lib"]))
     with pytest.raises(block.BlockError, match="25.4 um2"):
         block.check_area(total, block.design_area(CASES / "report.log")[0])
+
+
+def route_log(tmp_path, text):
+    log = tmp_path / "5_2_route.log"
+    log.write_text(text)
+    return log
+
+
+def with_violations(counts):
+    lines = (CASES / "route.log").read_text().splitlines()
+    found = [number for number, line in enumerate(lines) if line.startswith("[INFO DRT-0199]")]
+    assert len(found) == len(counts)
+    for number, count in zip(found, counts):
+        lines[number] = f"[INFO DRT-0199]   Number of violations = {count}."
+    return "\n".join(lines) + "\n"
+
+
+def test_route_figures():
+    assert block.route_figures(CASES / "route.log") == {
+        "wire_length_um": 6808, "vias": 1909, "violations_before_repair": 62}
+
+
+@pytest.mark.parametrize("counts", [(62, 26, 11, 0), (7, 26, 11, 40)])
+def test_violations_of_the_0th_iteration(tmp_path, counts):
+    found = block.route_figures(route_log(tmp_path, with_violations(counts)))
+    assert found["violations_before_repair"] == counts[0]
+
+
+@pytest.mark.parametrize("line, garbled", [
+    ("Total wire length = 6808 um.", "Total wire length = 68O8 um."),
+    ("Total wire length = 6808 um.", "Total wire length = 6808.5 um."),
+    ("Total number of vias = 1909.", "Total number of vias = 1,909."),
+    ("[INFO DRT-0199]   Number of violations = 62.", "[INFO DRT-0199]   Number of violations = -62."),
+])
+def test_garbled_route_figure_fails(tmp_path, line, garbled):
+    head, tail = (CASES / "route.log").read_text().rsplit(line, 1)
+    with pytest.raises(block.BlockError, match="not a whole number"):
+        block.route_figures(route_log(tmp_path, head + garbled + tail))
+
+
+@pytest.mark.parametrize("line", [
+    "[INFO DRT-0198] Complete detail routing.",
+    "[INFO DRT-0195] Start 0th optimization iteration.",
+    "[INFO DRT-0199]   Number of violations = 62.",
+    "Total wire length = 6808 um.",
+    "Total number of vias = 1909.",
+])
+def test_route_log_without_a_line_fails(tmp_path, line):
+    lines = (CASES / "route.log").read_text().splitlines()
+    last = max(number for number, text in enumerate(lines) if text == line)
+    del lines[last]
+    with pytest.raises(block.BlockError, match=r"gives 0 lines|has 0 lines"):
+        block.route_figures(route_log(tmp_path, "\n".join(lines) + "\n"))
+
+
+def test_route_log_with_two_routes_fails(tmp_path):
+    text = (CASES / "route.log").read_text()
+    with pytest.raises(block.BlockError, match="2 lines"):
+        block.route_figures(route_log(tmp_path, text * 2))
+
+
+def test_missing_route_log_fails(tmp_path):
+    with pytest.raises(block.BlockError, match="missing"):
+        block.route_figures(tmp_path / "5_2_route.log")
+
+
+READ_BACK = """
+import os
+
+import odb
+from openroad import Design, Tech
+
+# the database goes with the Tech, so the Tech must stay referenced
+tech = Tech()
+design = Design(tech)
+design.readDb(os.environ["ROUTED_ODB"])
+block = design.getBlock()
+decoder = odb.dbWireDecoder
+nets = length = vias = 0
+for net in block.getNets():
+    if net.isSpecial() or net.getWire() is None:
+        continue
+    nets += 1
+    wire = decoder()
+    wire.begin(net.getWire())
+    last = None
+    while (op := wire.next()) != decoder.END_DECODE:
+        if op in (decoder.JUNCTION, decoder.SHORT, decoder.VWIRE):
+            raise SystemExit(f"{net.getName()} has a branch that is not read back")
+        if op == decoder.PATH:
+            last = None
+        elif op in (decoder.POINT, decoder.POINT_EXT):
+            point = wire.getPoint()[:2] if op == decoder.POINT else wire.getPoint_ext()[:2]
+            if last is not None:
+                length += abs(point[0] - last[0]) + abs(point[1] - last[1])
+            last = point
+        elif op in (decoder.VIA, decoder.TECH_VIA):
+            vias += 1
+print(f"read back {nets} nets, {length} dbu at {block.getDbUnitsPerMicron()} per um, {vias} vias")
+"""
+
+
+def test_route_log_against_the_routed_database(tmp_path):
+    route = block.route_figures(block.LOGS / "5_2_route.log")
+    database = block.RESULTS / "6_final.odb"
+    assert database.exists(), f"{database} is missing"
+    script = tmp_path / "read_back.py"
+    script.write_text(READ_BACK)
+    process = subprocess.run(["openroad", "-threads", "1", "-python", "-no_splash", "-exit", str(script)],
+                             capture_output=True, text=True, timeout=600,
+                             env=dict(os.environ, ROUTED_ODB=str(database)))
+    found = re.findall(r"^read back (\d+) nets, (\d+) dbu at (\d+) per um, (\d+) vias$", process.stdout, re.M)
+    assert process.returncode == 0 and len(found) == 1, process.stdout + process.stderr
+    nets, length, per_um, vias = map(int, found[0])
+    assert nets > 0
+    assert vias == route["vias"]
+
+    # path centre lines, patches left out, which the router prints cut to whole um
+    assert length // per_um == route["wire_length_um"]
 
 
 def test_sta_figures():

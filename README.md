@@ -37,7 +37,7 @@ Both commands create their Python environments on first use: `.venv` for the pac
 | `make lclayout-trial` | tries every lclayout placer on each cell with a schematic, adopts the results into the row, runs the kit's DRC deck on them and measures them against the area rows (`python -m chord_carry.trial`); writes only build/trial |
 | `make block` | writes the multiplier netlist (`python -m chord_carry.multiplier write`) and places and routes it with OpenROAD-flow-scripts from $FLOW_HOME into build/block |
 | `make block-sim` | the product of all 65,536 input pairs in Icarus Verilog, on the generated and on the routed netlist |
-| `make block-report` | cell counts, cell area against the Liberty areas, and setup and hold slack at both corners from OpenSTA (`python -m chord_carry.block`) |
+| `make block-report` | cell counts, cell area against the Liberty areas, wire length, vias and violations before repair of the detailed route, and setup and hold slack at both corners from OpenSTA (`python -m chord_carry.block`) |
 | `make block-path` | the typical corner's critical path in ngspice against its STA delay (`python -m chord_carry.pathsim`) |
 | `make shuttle-drc` | the kit's filler on a copy of the routed GDS, kept to the die, then the kit's DRC deck with its extra rules, density and antenna (`python -m chord_carry.shuttle`); a marker fails it unless signoff/pending holds library:drc:shuttle |
 | `make clean` | removes build/ |
