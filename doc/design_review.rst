@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of chord_carry was reviewed before any design work began (the design review of the architecture). Three reviewers each hunted one kind of failure: ordinary operation, limits and errors, and budgets. Their findings are R1 to R10. The layout path was revised after a longer lclayout trial, and its review added L1 to L4. A second review of the plan raised four more cases (issue 8), and a review of the changes after the first landing raised C1 to C5. Both have their own tables below.
+The plan of chord_carry was reviewed before any design work began (the design review of the architecture). Three reviewers each hunted one kind of failure: ordinary operation, limits and errors, and budgets. Their findings are R1 to R10. The layout path was revised after a longer lclayout trial, and its review added L1 to L4. A second review of the plan raised four more cases (issue 8), a review of the changes after the first landing raised C1 to C5, and a review of the changes after the second landing raised D1 to D5. Each has its own table below.
 
 Every finding is held by a test or a sign-off run that fails if the case returns. Where that test belongs to a later part of the work, the table says "not built yet" and names the part. Failing cases are those of the review, in short. Rule values are the kit's (``sg13g2_tech_default.json`` under the KLayout DRC deck of ihp-sg13g2) and are not repeated here.
 
@@ -225,3 +225,51 @@ One reviewer read the requirements, the plan, the changes that followed the firs
      - medium
      - cc_maj3_1's worst delay and ngspice time were measured on both netlists, and resistance is kept only where its time fits the budget. Both figures are in the datasheet.
      - ``python -m chord_carry.wires``, in the datasheet's section on extraction and simulation. With resistance the worst delay of cc_maj3_1 grew by 0.66 % (typical corner) and 0.52 % (slow corner), and characterisation projects to 6.3 minutes (10.6 with the side-state search) against the 12-minute line, so the library's cells are extracted with ``parasitics = "rc"``. tests/test_wires.py holds the study's delay measurement against an RC step (t50 = RC ln 2).
+
+Review of the changes after the second landing
+----------------------------------------------
+
+The design review's section "Review of the changes after the second landing" is the work of one reviewer, who read the requirements, the plan and its changes after the second landing (Metal2 inside cells, two new refusals of the generator, the conventions and cost of characterisation, the glitch figure, the tree bench's budget, decaps as fill and the CI budget), and could read the project as it stands. The review gave no severities. Those below were set by the project by the measure used for C1 to C5.
+
+The fixes are those the plan now holds. No finding of D1 to D5 is covered yet. Each stays open until the issue named in its last column brings the test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 7 25 20
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - Liberty's internal energy would count the charge from an input's driver.
+     - The arcs check of ``signoff run`` holds each pin's rise plus fall energy to what the supplies give, less leakage and the load's CV\ :sup:`2`, within a factor of 1.35. On cc_xorxnor_1 at the typical corner with a 1 fF load, B's source gives a net 11.08 fJ when B toggles, against 23.15 fJ from the supply. A table that counts it reads 34.2 fJ, 1.48 times the re-simulated figure, and the check fails. The probe behind the change used static kit cells, where the input energy nets to about zero.
+     - high
+     - Internal energy is taken from the supply alone. The charge a toggling input draws through its pass devices is in its pin capacitance. The charge that a static input's driver gives is measured on the benches and given per cell in the datasheet, and the miss on the pending list is narrowed to state it.
+     - Open until the characterisation issue, which brings the arcs check on cc_xorxnor_1 and the static-input energy of each cell in the datasheet.
+   * - D2
+     - Pin capacitance taken only where the outputs hold has no side state to use for most XOR inputs.
+     - Every toggle of A in cc_xorxnor_1 switches X and Y, and so does an XOR input in seven of the eight cells (in cc_ha_1 with B = 0, CO holds but S switches). A selector that takes the smallest value over the holding states gets an empty list and stops the characterisation of a central cell.
+     - high
+     - The capacitance is taken in a holding state where one exists, and otherwise is the largest over all side states. The rule each pin took is recorded in the datasheet.
+     - Open until the characterisation issue, which brings tests of the characteriser with an input that has a holding state, one that has none, and an empty list, which must fail.
+   * - D3
+     - lclayout's Metal2 lies off the router's tracks.
+     - lclayout routes every layer on one grid, 0.36 um in x here. The probe's cc_ha_1 put Metal2 at x = 1.80, 2.52, 3.24, 3.96, 4.68 and 5.40 um. The piece at 5.40 um (5.30 to 5.50 um) overlaps a wire on the track at 5.28 um and leaves 0.16 um to one on the track at 5.76 um, under M2.b, so it blocks two tracks, either of which can hold a pin landing. Nothing in the plan checked where lclayout puts Metal2.
+     - medium
+     - Adoption refuses Metal2 whose centre is off a 0.48 um track, and the trial counts a cell as routed only when every Metal2 piece lies on one. The plan gives the probe's 14 sites for cc_ha_1 (25.4 um\ :sup:`2` against 21.8 um\ :sup:`2`) and its off-track Metal2.
+     - Open until the lclayout issue, which brings an adoption test with Metal2 on a track and just off it, and the trial table with Metal2 in the datasheet.
+   * - D4
+     - A transient that ends at the output's settling loses input charge at large slews.
+     - At the largest index slew (2.507 ns, a 4.18 ns ramp) and 1 fF, the output settles about 0.52 ns after its crossing, near the middle of the ramp, when the input has delivered only about 39 % of its charge. Stopping there loses that charge and the short-circuit current after it, so the guard of 1 % at five points fails at the table corner. Removing the side-state search alone brings the 42-minute projection of characterisation only to about 28 to 31 minutes.
+     - high
+     - A transient ends at the later of the input ramp's end and the output's settling. Characterisation is budgeted at 28 minutes and the sign-off stage at 13. The characterisation issue asks for half the present time on the three drawn cells, projected again to all eight cells before the adders join.
+     - Open until the characterisation issue, which brings the test of 1 % or 1 ps at five points of each table on one cell and the measured time of each cell on two cores.
+   * - D5
+     - The tree bench's admission bar does not fit the sign-off stage.
+     - At its 5-minute bar the tree bench takes 10 of the sign-off stage's minutes at two corners, while the arcs check alone grows from 114 s for 17 tables to about 8 minutes for 71. Splitting the decks gives at most a factor of 2, so 25 minutes a corner becomes about 12.5, and more with wire resistance.
+     - high
+     - tree_fa_1 becomes a study outside CI, run by ``make tree`` and reported in the datasheet and the sizing study. Its 5-minute target stays, because it is the sizing loop's figure for cc_fa_1 and a loop of about a hundred evaluations must fit.
+     - Open until the benches issue, which brings the tree bench's measured time per corner on two cores.
