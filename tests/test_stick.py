@@ -291,6 +291,37 @@ def test_narrow_finger_just_holds_its_contacts(tmp_path, width, fits):
             stick.draw("cc_xorxnor_1", folder)
 
 
+def narrow_xmn5(folder, width):
+    edit(folder / "cc_xorxnor_1.spice", "XMN5 k B VSS VSS sg13_lv_nmos w=0.74u",
+         f"XMN5 k B VSS VSS sg13_lv_nmos w={width}u")
+
+
+# XMN4's wider finger steps down Gat.e beside g4, so only 0.09 um of Activ is left
+# past g5 in the uncontacted region k; the kit deck marks Act.c there once
+@pytest.mark.xfail(strict=True, reason="listed miss library:miss:generator_act_c")
+def test_step_down_into_an_uncontacted_region_is_refused(tmp_path):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    narrow_xmn5(folder, 0.655)
+    with pytest.raises(stick.DrawError, match=r"Act\.c: Activ extends under 0\.23 um past poly"):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+# a path point moved onto the neighbouring region leaves its own region with no
+# contact; the kit deck is clean on both and LVS finds one net too many
+@pytest.mark.xfail(strict=True, reason="listed miss library:miss:generator_uncontacted_region")
+@pytest.mark.parametrize("name, old, new, message", [
+    ("cc_maj3_1", '"mp": [[("d1", 7), ("d4", 7)]]', '"mp": [[("d1", 7), ("d3", 7)]]',
+     r"open: mp at d4 \(pMOS\) holds no contact"),
+    ("cc_xorxnor_1", '("g1", 0), ("d3", 0), ("b2", 0)', '("g1", 0), ("d4", 0), ("b2", 0)',
+     r"open: pn at d3 \(nMOS\) holds no contact"),
+])
+def test_region_without_its_contact_is_refused(tmp_path, name, old, new, message):
+    folder = copy_cell(tmp_path, name)
+    edit(folder / f"{name}.draw.py", old, new)
+    with pytest.raises(stick.DrawError, match=message):
+        stick.draw(name, folder)
+
+
 def test_garbled_path_point_is_refused(tmp_path):
     folder = copy_cell(tmp_path, "cc_xorxnor_1")
     edit(folder / "cc_xorxnor_1.draw.py", '("d7", 1, "pass")', '("d7", 1, "over")')
