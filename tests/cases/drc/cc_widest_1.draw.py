@@ -1,4 +1,4 @@
-columns = [("XMN1", "XMP1")]
+columns = [("XMN1", "XMP1", "flip")]
 bridges = []
 gates = {"g1": (3, "centre")}
 paths = {
