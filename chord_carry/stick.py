@@ -699,6 +699,7 @@ class Generator:
         # activ
         for pair in activ.space_check(rules.dbu("Act.b")).each():
             self.fail("Act.b", f"Activ closer than {rules['Act.b']} um at {box_text(pair.bbox())}")
+        self.check_diffusion()
 
         # the kit's Offgrid checks
         grid = rules.dbu("grid")
@@ -707,6 +708,40 @@ class Generator:
             for mark in shapes.merged().grid_check(grid, grid).each():
                 self.fail("grid", f"{name} leaves the {rules['grid']} um grid at {box_text(mark.bbox())}")
         self.metal = metal
+
+    def check_diffusion(self):
+        rules = self.rules
+        poly = self.shapes["GatPoly"].merged()
+        activ = self.shapes["Activ"].merged()
+
+        # drain and source extension, measured as the kit deck does
+        for pair in poly.enclosed_check(activ, rules.dbu("Act.c"), False, db.Metrics.Projection).each():
+            self.fail("Act.c", f"Activ extends under {rules['Act.c']} um past poly "
+                               f"{box_text(pair.first.bbox())} to {box_text(pair.second.bbox())}")
+
+        # regions that hold a diffusion contact
+        contacted = set()
+        for contact in (self.shapes["Cont"] - self.gate_cont).each():
+            centre = contact.bbox().center()
+            for index, region in enumerate(self.regions):
+                if region.left < centre.x < region.right:
+                    contacted.add((index, self.side(centre.y)))
+
+        # a region without a contact is allowed only as a series node, whose net
+        # lies in no other region, on no gate and at no port
+        places = {}
+        for index, region in enumerate(self.regions):
+            for kind, net in region.nets.items():
+                places.setdefault(net, []).append((index, kind))
+        gates = {device.gate for device in self.schematic.devices}
+        for index, region in enumerate(self.regions):
+            for kind in "np":
+                net = region.nets.get(kind)
+                if net is None or (index, kind) in contacted:
+                    continue
+                if len(places[net]) == 1 and net not in gates and net not in self.schematic.ports:
+                    continue
+                self.fail("open", f"{net} at d{index} ({kind}MOS) holds no contact and is not a series node")
 
     def finish(self):
         layout, cell = self.layout, self.cell

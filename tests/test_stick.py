@@ -296,19 +296,36 @@ def narrow_xmn5(folder, width):
          f"XMN5 k B VSS VSS sg13_lv_nmos w={width}u")
 
 
-# XMN4's wider finger steps down Gat.e beside g4, so only 0.09 um of Activ is left
-# past g5 in the uncontacted region k; the kit deck marks Act.c there once
-@pytest.mark.xfail(strict=True, reason="listed miss library:miss:generator_act_c")
-def test_step_down_into_an_uncontacted_region_is_refused(tmp_path):
+# XMN4's wider finger steps down Gat.e beside g4, which leaves Gat.b - Gat.e = 0.09 um
+# of Activ past g5 in the uncontacted region k; the kit deck marks Act.c there once,
+# for the smallest step (5 nm) as well
+@pytest.mark.parametrize("width", [0.655, 0.735])
+def test_step_down_into_an_uncontacted_region_is_refused(tmp_path, width):
+    folder = copy_cell(tmp_path, "cc_xorxnor_1")
+    narrow_xmn5(folder, width)
+    with pytest.raises(stick.DrawError, match=r"Act\.c: Activ extends under 0\.23 um past poly "
+                                              r"\(3\.940, 1\.\d+; 3\.940, 1\.220\) to \(3\.850"):
+        stick.draw("cc_xorxnor_1", folder)
+
+
+# no width of XMN5 brings the step to the limit, so k is widened instead: 0.14 um more
+# leaves exactly 0.23 um past g5. The kit deck is clean at 0.14 and marks Act.c once at
+# 0.135. The Y pin moves one track right, where the shifted Y strap lands.
+@pytest.mark.parametrize("extra, refused", [(0.14, False), (0.135, True)])
+def test_step_down_beside_a_widened_region(tmp_path, extra, refused):
     folder = copy_cell(tmp_path, "cc_xorxnor_1")
     narrow_xmn5(folder, 0.655)
-    with pytest.raises(stick.DrawError, match=r"Act\.c: Activ extends under 0\.23 um past poly"):
+    edit(folder / "cc_xorxnor_1.draw.py", "space = {", f'space = {{"d6": {extra}, ')
+    edit(folder / "cc_xorxnor_1.draw.py", '"Y": (11, 0, -0.025)', '"Y": (12, 0, -0.025)')
+    if refused:
+        with pytest.raises(stick.DrawError, match=r"Act\.c: Activ extends under 0\.23 um past poly"):
+            stick.draw("cc_xorxnor_1", folder)
+    else:
         stick.draw("cc_xorxnor_1", folder)
 
 
 # a path point moved onto the neighbouring region leaves its own region with no
 # contact; the kit deck is clean on both and LVS finds one net too many
-@pytest.mark.xfail(strict=True, reason="listed miss library:miss:generator_uncontacted_region")
 @pytest.mark.parametrize("name, old, new, message", [
     ("cc_maj3_1", '"mp": [[("d1", 7), ("d4", 7)]]', '"mp": [[("d1", 7), ("d3", 7)]]',
      r"open: mp at d4 \(pMOS\) holds no contact"),
@@ -320,6 +337,27 @@ def test_region_without_its_contact_is_refused(tmp_path, name, old, new, message
     edit(folder / f"{name}.draw.py", old, new)
     with pytest.raises(stick.DrawError, match=message):
         stick.draw(name, folder)
+
+
+# k and kp each lie in d2 alone, on no gate and at no port, so d2 is drawn without
+# a contact on either side
+def test_series_node_takes_no_contact():
+    drawing = stick.load_drawing(UNSIZED / "cc_maj3_1.draw.py")
+    generator = stick.Generator(drawing, spice.read(UNSIZED / "cc_maj3_1.spice", "cc_maj3_1"))
+    generator.build()
+    region = generator.regions[2]
+    assert region.nets == {"n": "k", "p": "kp"}
+    contacts = generator.shapes["Cont"] - generator.gate_cont
+    assert (contacts & db.Region(db.Box(region.left, 0, region.right, 3780))).is_empty()
+
+
+# with kp named k the two series nodes are one net in two regions, which must be joined
+def test_series_nodes_of_one_net_are_refused(tmp_path):
+    folder = copy_cell(tmp_path)
+    path = folder / "cc_maj3_1.spice"
+    path.write_text(path.read_text().replace(" kp ", " k "))
+    with pytest.raises(stick.DrawError, match=r"open: k at d2 \(nMOS\) holds no contact"):
+        stick.draw("cc_maj3_1", folder)
 
 
 def test_garbled_path_point_is_refused(tmp_path):
