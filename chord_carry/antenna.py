@@ -25,6 +25,7 @@ def measure(gds_path, cell_name, pins):
     diffusion = (activ - poly).merged()
     contacts = shapes(layout, cell, "Cont").merged()
     vias = shapes(layout, cell, "Via1")
+    metal2 = shapes(layout, cell, "Metal2").merged()
     metal = (shapes(layout, cell, "Metal1") + shapes(layout, cell, "Metal1.pin")).merged()
     labels = shapes(layout, cell, "Metal1.text", db.Texts)
 
@@ -49,21 +50,17 @@ def measure(gds_path, cell_name, pins):
         if seed.is_empty():
             raise LefError(f"{cell_name}: pin {name} has no label on Metal1")
 
-        # grow the net until no new piece joins
+        # grow the net until no new piece joins, through a cell's Metal2 jumpers as well
         net_metal, net_poly, net_diffusion = seed, db.Region(), db.Region()
         size = -1
         while size != net_metal.count() + net_poly.count() + net_diffusion.count():
             size = net_metal.count() + net_poly.count() + net_diffusion.count()
             touched = contacts.overlapping(net_metal + net_poly + net_diffusion)
-            net_metal = metal.overlapping(touched) + seed
+            jumped = vias.overlapping(metal2.overlapping(vias.overlapping(net_metal)))
+            net_metal = metal.overlapping(touched) + metal.overlapping(jumped) + seed
             net_poly = poly.overlapping(touched)
             net_diffusion = diffusion.overlapping(touched)
             net_metal.merge()
-
-        # nets through Via1 would need Metal2 as well
-        if not vias.overlapping(net_metal).is_empty():
-            raise LefError(f"{cell_name}: pin {name} leaves Metal1 through Via1, "
-                           "which the antenna areas do not follow")
 
         areas = Areas(um2(net_poly & activ), um2(net_diffusion))
         if not areas.gate and not areas.diffusion:

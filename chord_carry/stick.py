@@ -883,8 +883,10 @@ class Generator:
         for net, shapes in self.net_metal.items():
             cell.shapes(row.layer(layout, "Metal1")).insert(shapes.merged())
             if net in ports:
-                cell.shapes(row.layer(layout, "Metal1.pin")).insert(shapes.merged())
+                # a piece that the net reaches only through a jumper stays plain Metal1
                 x, y = self.labels[net]
+                pin = [piece for piece in shapes.merged().each() if piece.inside(db.Point(x, y))]
+                cell.shapes(row.layer(layout, "Metal1.pin")).insert(db.Region(pin))
                 cell.shapes(row.layer(layout, "Metal1.text")).insert(db.Text(net, db.Trans(db.Vector(x, y))))
         merged = db.Region(cell.shapes(row.layer(layout, "Metal1"))).merged()
         cell.shapes(row.layer(layout, "Metal1")).clear()

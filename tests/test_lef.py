@@ -264,11 +264,27 @@ def lone_pin(path, extra=()):
     # poly off Activ is no gate
     ([("Cont", box(0.39, 1.71, 0.55, 1.87)), ("GatPoly", box(0.3, 1.6, 0.7, 2.0))],
      "pin A reaches neither a gate nor a diffusion"),
-    ([("Via1", box(0.36, 1.71, 0.55, 1.9))], "pin A leaves Metal1 through Via1"),
+    # a Via1 with no Metal2 above it leads nowhere
+    ([("Via1", box(0.36, 1.71, 0.55, 1.9))], "pin A reaches neither a gate nor a diffusion"),
 ])
 def test_antenna_bad_cell(tmp_path, extra, message):
     gds = lone_pin(tmp_path / "cell.gds", extra)
     with pytest.raises(LefError, match=r"^cc_test_1: " + re.escape(message)):
+        antenna.measure(gds, "cc_test_1", ["A", "VDD", "VSS"])
+
+
+# pin A reaches a 0.13 x 0.74 um gate only through a Metal2 jumper, as C does in cc_xor3_1
+def test_antenna_follows_a_metal2_jumper(tmp_path):
+    gate = [("Activ", box(0.9, 0.48, 1.3, 1.22)), ("GatPoly", box(1.035, 0.3, 1.165, 1.75)),
+            ("GatPoly", box(0.95, 1.45, 1.25, 1.75)), ("Cont", box(1.02, 1.52, 1.18, 1.68)),
+            ("Metal1", box(0.97, 1.52, 1.23, 1.9))]
+    jumper = [("Via1", box(0.36, 1.71, 0.55, 1.9)), ("Via1", box(1.005, 1.71, 1.195, 1.9)),
+              ("Metal2", box(0.355, 1.66, 1.2, 1.95))]
+    gds = lone_pin(tmp_path / "cell.gds", gate + jumper)
+    assert antenna.measure(gds, "cc_test_1", ["A", "VDD", "VSS"])["A"] == Areas(
+        gate=Decimal("0.0962"), diffusion=0)
+    gds = lone_pin(tmp_path / "cut.gds", gate + jumper[:2])
+    with pytest.raises(LefError, match="pin A reaches neither a gate nor a diffusion"):
         antenna.measure(gds, "cc_test_1", ["A", "VDD", "VSS"])
 
 
