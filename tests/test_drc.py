@@ -17,8 +17,8 @@ def drc_run(tmp_path_factory):
     layout.dbu = 0.001
     top = layout.create_cell("cc_probe_row")
     x = 0
-    for name, folder in PROBES:
-        drawn, cell, width = stick.draw(name, folder)
+    for name, cases in PROBES:
+        drawn, cell, width = stick.draw(name, cases)
         target = layout.create_cell(name)
         target.copy_tree(cell)
         top.insert(db.CellInstArray(target.cell_index(), db.Trans(db.Vector(x, 0))))
