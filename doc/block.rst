@@ -88,7 +88,7 @@ The clock period is 6.0 ns (block/constraint.sdc), with input and output delays 
 Results
 -------
 
-The figures below are from ``make block block-report block-path`` of 2026-12-20 at 11:32, with cc_maj3_1 resized and the block's own metal fill (OR_SEED 1); the run of 10:10 without that fill gave the same timing and path figures. The flow alone took 2 min 34 s on two cores in the run of 08:57, before the resizing.
+The figures below are from ``make test`` of 2026-12-20 at 16:20, the first block with cc_xor3_1 in it (two split adders with cc_maj3_1), with the block's own metal fill (OR_SEED 1). The run of 11:32 before cc_xor3_1 joined gave 342 instances, 5024.26 um2 by Liberty and setup slacks of 2.767 ns and 0.886 ns. The flow alone took 2 min 34 s on two cores in the run of 08:57, before the resizing.
 
 .. list-table:: Routed block
    :header-rows: 1
@@ -97,19 +97,19 @@ The figures below are from ``make block block-report block-path`` of 2026-12-20 
    * - figure
      - value
    * - instances after routing, fill excluded
-     - 342
-   * - library instances (cc_ha_1, cc_maj3_1, cc_xorxnor_1)
-     - 16, 3, 1
+     - 340
+   * - library instances (cc_ha_1, cc_maj3_1, cc_xor3_1, cc_xorxnor_1)
+     - 16, 3, 2, 1
    * - buffers added by the flow (sg13g2_buf_1, sg13g2_buf_4)
      - 37, 9
    * - cell area by Liberty
-     - 5024.26 um2
+     - 5020.63 um2
    * - design area reported by the flow
-     - 5026 um2
+     - 5022 um2
    * - core utilisation
      - 40.0 %
 
-``python -m chord_carry.block`` adds up the Liberty area of every instance in the routed netlist (the kit's typical Liberty and the library's) and fails when the sum differs from the flow's design area by more than 0.5 %. The two agree within 0.04 %.
+``python -m chord_carry.block`` adds up the Liberty area of every instance in the routed netlist (the kit's typical Liberty and the library's) and fails when the sum differs from the flow's design area by more than 0.5 %. The two agree within 0.03 %.
 
 .. list-table:: Static timing of the routed netlist with its SPEF
    :header-rows: 1
@@ -119,26 +119,26 @@ The figures below are from ``make block block-report block-path`` of 2026-12-20 
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - worst setup slack
-     - 2.767 ns
-     - 0.886 ns
+     - 2.730 ns
+     - 0.823 ns
    * - worst hold slack
-     - 0.350 ns
-     - 0.558 ns
+     - 0.347 ns
+     - 0.552 ns
    * - critical path
-     - in_a5 to out_p15
-     - in_a5 to out_p15
+     - in_b0 to out_p15
+     - in_b0 to out_p15
    * - data arrival at out_p15/D
-     - 3.334 ns
-     - 5.256 ns
+     - 3.364 ns
+     - 5.308 ns
 
-OpenSTA reads the kit's Liberty and the library's at each corner. The SPEF comes from the flow's OpenRCX extraction, which has one corner, so both corners use the same wire parasitics. The critical path starts at the a5 input register, runs through a partial product, both compressor stages and the final adder from column 6 to column 15, and ends at the p15 register.
+OpenSTA reads the kit's Liberty and the library's at each corner. The SPEF comes from the flow's OpenRCX extraction, which has one corner, so both corners use the same wire parasitics. The critical path starts at the b0 input register, runs through a partial product, both compressor stages and the final adder from column 6 to column 15, and ends at the p15 register.
 
 Critical path in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m chord_carry.pathsim`` simulates the typical corner's critical path in ngspice with every cell of the path as signoff extracts it, the wire capacitance of each path net from the SPEF, and the Liberty capacitance of each other pin on those nets. Each cell's side inputs are held at the levels that give the edge STA lists. Where the cell's Liberty has conditional arcs for that pin, the side state is the one of the slowest conditional arc at the stage's input slew and load, because that is the arc STA reports. The delay from the CLK pin of the a5 register to the D pin of the p15 register is held against STA's arrival less the clock latency at the launch register, and ``make block-path`` fails when they differ by more than 10 % of the STA delay.
+``python -m chord_carry.pathsim`` simulates the typical corner's critical path in ngspice with every cell of the path as signoff extracts it, the wire capacitance of each path net from the SPEF, and the Liberty capacitance of each other pin on those nets. Each cell's side inputs are held at the levels that give the edge STA lists. Where the cell's Liberty has conditional arcs for that pin, the side state is the one of the slowest conditional arc at the stage's input slew and load, because that is the arc STA reports. The delay from the CLK pin of the launch register to the D pin of the p15 register is held against STA's arrival less the clock latency at the launch register, and ``make block-path`` fails when they differ by more than 10 % of the STA delay.
 
-The run of 2026-12-20 at 11:37 gives 2869.2 ps in ngspice against 3113.4 ps from STA, a ratio of 0.922. The stages of the library's cells are 2 to 3 % slower in ngspice than their Liberty gives (cc_maj3_1 129.4 ps against 126.2 ps, cc_ha_1 95.8 ps against 92.9 ps). Most stages of the kit's cells are faster in ngspice than the kit's Liberty gives, sg13g2_xor2_1 stages by up to 14 %, sg13g2_a22oi_1 stages by 6 to 11 % and the clock-to-Q of sg13g2_dfrbpq_1 by 10 %, so most of the difference comes from the kit's cells.
+The run of 2026-12-20 at 16:22 gives 2900.3 ps in ngspice against 3141.9 ps from STA, a ratio of 0.923. The stages of the library's cells are 1 to 5 % slower in ngspice than STA gives (cc_maj3_1 146.2 ps against 139.5 ps, cc_ha_1 96.3 ps against 93.5 ps); no cc_xor3_1 lies on the path. Most stages of the kit's cells are faster in ngspice than the kit's Liberty gives, sg13g2_xor2_1 stages by up to 14 %, sg13g2_a22oi_1 stages by 6 to 11 % and the clock-to-Q of sg13g2_dfrbpq_1 by 10 %, so most of the difference comes from the kit's cells.
 
 Detailed route
 ~~~~~~~~~~~~~~
@@ -147,22 +147,29 @@ Detailed route
 
 The three figures are to be compared from landing to landing. A cell whose own Metal2 leaves the router less room shows up in them as it joins the block.
 
-.. list-table:: Detailed route of the ORFS run of 2026-12-20 at 15:35
+.. list-table:: Detailed route of the ORFS runs of 2026-12-20
    :header-rows: 1
-   :widths: 30 14
+   :widths: 30 14 14
 
    * - figure
-     - value
+     - 15:35
+     - 16:20
+   * - cc_xor3_1 instances
+     - 0
+     - 2
    * - wire length
      - 6808 um
+     - 6571 um
    * - vias
      - 1909
+     - 1862
    * - violations after the 0th iteration
      - 62
+     - 76
 
-The time of the run is that of its detailed-route log. Its violations fell to 26, 11 and 0 after the 1st, 2nd and 3rd iterations. ``python -m chord_carry.block`` on this run gives the same cell area, slack and critical path as the run of 11:32 above.
+The time of a run is that of its detailed-route log. In the run of 15:35 the violations fell to 26, 11 and 0 after the 1st, 2nd and 3rd iterations, and in the run of 16:20 to 3, 3 and 0. The run of 16:20 is the first with cc_xor3_1, whose five Metal2 jumpers are obstructions to the router. Its two instances replace four kit XOR cells, so the wire length and the via count fall, while the violations before repair rise from 62 to 76 and all are repaired. ``python -m chord_carry.block`` on the run of 15:35 gave the same cell area, slack and critical path as the run of 11:32.
 
-The router's wire length agrees with the centre lines of the paths in the routed database, cut to whole um. tests/test_block.py reads the signal nets' wires back from 6_final.odb through OpenROAD's Python odb API and requires the router's via count and its length in whole um. For this run the read-back gives 1909 vias and 6808.6 um. OpenROAD's report_wire_length measures the wires differently, so it is not held against the router. Its lengths by net (``-detailed_route``) add up the drawn wire shapes rather than their centre lines, patches included, and come to 6946.3 um for this run, while its summary by layer gives 6805.2 um.
+The router's wire length agrees with the centre lines of the paths in the routed database, cut to whole um. tests/test_block.py reads the signal nets' wires back from 6_final.odb through OpenROAD's Python odb API and requires the router's via count and its length in whole um. For the run of 15:35 the read-back gave 1909 vias and 6808.6 um. OpenROAD's report_wire_length measures the wires differently, so it is not held against the router. Its lengths by net (``-detailed_route``) add up the drawn wire shapes rather than their centre lines, patches included, and came to 6946.3 um for that run, while its summary by layer gives 6805.2 um.
 
 Shuttle DRC
 -----------

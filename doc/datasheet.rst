@@ -524,12 +524,12 @@ From ``signoff run signoff/chord_carry.toml`` (verdict SIGNOFF OPEN):
      - The cell differs from all 168 kit cells.
    * - faults
      - pass
-     - xorxnor_swapped is caught by lvs.
+     - xorxnor_swapped is refused by the generator, and xorxnor_labels_swapped is caught by lvs.
    * - xorxnor_1_area
      - fail
      - 27.39 um\ :sup:`2` (6.24 um x 4.39 um, the bounding box of every layer) against a limit of 21.8 um\ :sup:`2`.
 
-The area row stands on the pending list with a reason starting with 'tool:', as cc_maj3_1's does, and tests/test_area.py holds the prBoundary area to the limit. The fault xorxnor_swapped (tests/faults/xorxnor_swapped.patch) exchanges the names X and Y in the cell's drawing. The generator then contacts neither output strap to a drain, and lvs reports both ports unmatched. The logic, liberty and arcs checks pass at both corners. The delay, ratio and PDP rows of the xorxnor_1 bench fail, as Comparison with the kit describes.
+The area row stands on the pending list with a reason starting with 'tool:', as cc_maj3_1's does, and tests/test_area.py holds the prBoundary area to the limit. The fault xorxnor_swapped (tests/faults/xorxnor_swapped.patch) exchanges the names X and Y in the cell's drawing. The generator then contacts neither output strap to a drain and refuses the drawing, naming X's region d1 as holding no contact of its net (``signoff run --only faults`` of 2026-12-20 at 16:30). The fault xorxnor_labels_swapped exchanges the X and Y labels in the built layout (tests/faults/swap_labels.py), which the generator never sees, and lvs fails on it. The logic, liberty and arcs checks pass at both corners. The delay, ratio and PDP rows of the xorxnor_1 bench fail, as Comparison with the kit describes.
 
 cc_ha_1
 -------
@@ -882,10 +882,12 @@ No layout of the cell has been found yet. The lclayout trial (``python -m chord_
 
 For the generator, no order of the 26 devices shares diffusion in both rows with fewer than four strips unless columns are split, and with at most one split column per strip no three-strip order exists. The four-strip orders are about 18 sites wide before any room for wiring, against the area row of 36.3 um\ :sup:`2` (20 sites). The crossings of p and pn, which leave the pass pairs on opposite rows to the ones that the other modules take them on, and of A, B and CI, which reach three modules, have to be made in Metal1 and poly alone. A grid model of the generator's rows and columns, solved by CP-SAT outside the library, found no route for the six four-strip orders of lowest wiring density that were tried at 24 sites. The model is stricter than the generator in places (it found no route for cc_xorxnor_1's own order until it allowed a wire through a break off the break's middle, as that drawing does), so these runs do not show that no route exists. The same model found no route at 17 sites for any of the 66 orders of cc_xor3_1 (modules 1 and 2 and an inverter, in three strips with straight or split columns) that it was given. With its pad rules switched off, three of four of those orders still had no route and the fourth was undecided after 120 s, which points to the crossings rather than the spacing. The cell's rows stay on the pending list with that reason.
 
-cc_xor3_1 (schematic)
----------------------
+With Metal2 jumpers, a first drawing (tests/cases/fa1_attempt/cc_fa_1.draw.py, 2026-12-20) puts the devices in five strips: the S inverter, module 2 as in cc_xor3_1, module 3 in the order p, CI, A, B with its gates bridged to the neighbouring strips, the pass pairs, and the restoring devices with the CO inverter. Its bare columns take 8.99 um (19 sites), and at 20 sites, the area row, it has 0.61 um to spare. The generator refuses it. Its p and pn jumpers are not yet on tracks, and the break between module 3 and the pass pairs must carry pn climbing from row 0 to row 2, p dropping from row 6 to row 4 and cn climbing from row 5 to row 7 beside A on row 3, because the A and B straps of the pass pairs leave only rows 0, 6 and 7 to cross them. Those three wires need about 1 um of room, more than the 20 sites leave, so the next attempt takes 22 or 23 sites and gives that break its room first, or joins A's strap through a jumper so that rows 2 to 4 cross it.
 
-cc_xor3_1 is a three-input XOR, X = A ^ B ^ C, at drive strength 1. It is the sum half of the hybrid adder, and with cc_maj3_1 beside it forms a split full adder. Its schematic is in cells/cc_xor3_1.spice. The cell is not laid out yet, so it has no LEF, Liberty or Verilog view and takes no part in the sign-off.
+cc_xor3_1
+---------
+
+cc_xor3_1 is a three-input XOR, X = A ^ B ^ C, at drive strength 1. It is the sum half of the hybrid adder, and with cc_maj3_1 beside it forms a split full adder. It is the first cell of the library that carries internal nets on Metal2.
 
 .. list-table::
    :header-rows: 1
@@ -953,9 +955,157 @@ The bench counts no errors at either corner.
 Layout
 ~~~~~~
 
-No layout of the cell has been found yet. The lclayout trial (``python -m chord_carry.trial cc_xor3_1``, 2026-12-20 at 10:43, every placer, 3 candidates, 200 iterations, 60 s) gave no routed cell: meta and hierarchical stopped with "Graph has been disconnected by removal of reserved nodes (PN)", and smt and flat timed out.
+The cell is drawn by the stick-diagram generator in three diffusion strips, 15 sites wide, 7.20 um x 3.78 um = 27.22 um\ :sup:`2` inside its prBoundary. This is the figure cc_xor3_1.area_um2 that the lvs check reports. It misses the area row of 23.6 um\ :sup:`2` (13 sites) by two sites, and the row stands on the pending list with that reason.
 
-For the generator, the feedback pair and the sum stage's transmission gate need not be split columns. XMN3 and XMP6 both take pn on their gates and XMN6 and XMP3 both take p, so with XMN7 and XMP7 (gate C) they form one strip of three straight columns, with the regions VSS/C, p/sn, sn/pn and C/VDD (NMOS/PMOS). A Metal1 model of that strip with the inverter, solved with z3 outside the library, found routes for that strip and the inverter alone, with p and pn entering from one side. With the pass pairs and the restoring devices of cc_xorxnor_1 beside it (17 sites), p and pn leave the pass pairs with p over pn while the restoring devices and the new strip take p under pn, and no drawing tried so far crosses them; the nearest one is refused by the generator for that crossing.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 30
+
+   * - strip
+     - gate columns
+     - NMOS row, PMOS row
+   * - inverter and restoring devices
+     - sn, B, A
+     - X VSS k p, X VDD kp pn
+   * - pass pairs
+     - A, B
+     - B pn A, B p A
+   * - feedback pair and sum stage
+     - pn, C, p
+     - VSS p sn C, C sn pn VDD
+
+The feedback pair and the sum stage share one strip when XMN3 stands with XMP6 (both gated by pn) and XMN6 with XMP3 (both gated by p), so no column is split. A split column of two wide devices cannot take both of its contacts, because both must lie on row 3, and none of these devices has a neighbour whose gate it could reach by poly. Three strips with two breaks are the fewest, because the pass pairs share no net with the other devices. A reaches the restoring devices by poly below the NMOS fingers, and B by Metal1 on row 3 from its strap in the pass pairs.
+
+Metal1 and poly alone cannot make the crossings. p and pn leave the pass pairs on opposite sides to the ones that the restoring devices take them on, with B's row 3 wire between them, and sn comes from the sum stage over the pass pairs on row 7 to the inverter's gate. Inside the sum stage the terminals of C, sn and p lie on both sides of one another. Five Metal2 jumpers make these crossings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 16 40
+
+   * - net
+     - Metal2 track, x (um)
+     - rows joined
+     - crossing
+   * - pn
+     - 1.92
+     - 0 and 6
+     - from below the pass pairs to its contact over the restoring devices, across B's row 3 wire
+   * - p
+     - 2.40
+     - 1 and 6
+     - from above the pass pairs to its contact under the restoring devices, across B and pn
+   * - C
+     - 5.28
+     - 2 and 5
+     - from its PMOS contact to its wire below the sum stage
+   * - p
+     - 5.76
+     - 0 and 6
+     - from its row over the sum stage to its NMOS contact
+   * - sn
+     - 6.24
+     - 0 and 7
+     - from its row over the sum stage to its NMOS contact
+
+Each jumper is a 0.2 um Metal2 piece on its track with a Via1 at both ends, and every landing that has a wire on the next row is drawn 25 nm away from that wire (M1.b). The room that the cell takes beyond its 5.42 um of bare columns goes mainly to these jumpers: 0.43 um in the first break for the pn and p pair, 0.33 um in the restoring strip (0.11 um of it to clear the inverter's gate pad from the X strap) and 0.36 um in the sum stage to bring the regions onto the tracks, because the tracks are 0.48 um apart and contacted gates 0.51 um, and 0.22 um in the second break for pn's climb between A's strap and VSS. The C pin's piece under the sum stage is the pin, and its piece at the PMOS contact, which only the jumper reaches, is an obstruction in the LEF. The antenna areas follow C through the jumper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 20 20
+
+   * - pin
+     - Metal2 track, x (um)
+     - antenna gate area (um\ :sup:`2`)
+     - antenna diffusion area (um\ :sup:`2`)
+   * - X
+     - 0.48
+     - none
+     - 0.837
+   * - A
+     - 3.36
+     - 0.4836
+     - 0.7254
+   * - B
+     - 2.88
+     - 0.4836
+     - 0.7254
+   * - C
+     - 6.72
+     - 0.2418
+     - 1.03
+
+The antenna areas are those of lef/cc_xor3_1.lef, measured on the layout by the build.
+
+Comparison with the kit
+~~~~~~~~~~~~~~~~~~~~~~~
+
+cc_xor3_1 is compared with two sg13g2_xor2_1 in series, 29.03 um\ :sup:`2` against 27.22 um\ :sup:`2` for the cell. The xor3_1 bench on the extracted cell (``python -m chord_carry.bench cc_xor3_1 --corner CORNER``, 2026-12-20 at 16:20 and 16:23, 56 transitions, one sg13g2_buf_1 on X) gives the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - worst delay over 56 transitions (ps)
+     - 277.1
+     - 457.3
+   * - kit composition's worst delay (ps)
+     - 201.9
+     - 323.2
+   * - energy per transition (fJ)
+     - 23.95
+     - 19.18
+   * - kit composition's energy per transition (fJ)
+     - 19.64
+     - 15.60
+   * - kit_delay_ratio
+     - 1.372
+     - 1.415
+   * - kit_energy_ratio
+     - 1.220
+     - 1.230
+   * - kit_pdp_ratio
+     - 1.674
+     - 1.740
+
+The bench counts no errors, and the delay rows (300 ps and 480 ps) pass. The ratio rows fail and stand on the pending list. The schematic gave 214.7 ps at typ_1p20V_25C, so the layout adds 29 % to the worst delay and 14 % to the energy. Its extracted wiring is 9.42 fF (signoff's pex figure), against 6.01 fF for cc_xorxnor_1, most of it on p, pn and sn, which the pass devices and the feedback pair drive weakly and which cross the cell on Metal1 rows and the jumpers. A narrower drawing shortens these wires as well as meeting the area row.
+
+lclayout trial
+~~~~~~~~~~~~~~
+
+The lclayout trial (``python -m chord_carry.trial cc_xor3_1``, 2026-12-20 at 10:43, every placer, 3 candidates, 200 iterations, 60 s) gave no routed cell: meta and hierarchical stopped with "Graph has been disconnected by removal of reserved nodes (PN)", and smt and flat timed out.
+
+Sign-off
+~~~~~~~~
+
+In ``signoff run signoff/chord_carry.toml --only drc,abutment,lvs,pex,lef,original`` of 2026-12-20 at 16:08, cc_xor3_1 passes drc (the kit's deck with its extra rules, which also reported no marker on the cell in a run of its own), abutment, lvs, pex, lef and original.
+
+Metal2 inside cells
+-------------------
+
+A drawn cell can carry an internal net, or a port's own net, across its Metal1 on a vertical Metal2 jumper. A jumper is centred on a Metal2 track (x = 0.48k from the cell origin) that holds no pin landing, has a Via1 at both ends and keeps the kit's Metal2 and Via1 rules. A horizontal piece is drawn only where it is marked, and the build prints its length and the tracks that it crosses. No cell has one. Every Metal2 and Via1 shape is an obstruction in the cell's LEF, so the router does not use those tracks over the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 20
+
+   * - cell
+     - Metal2 tracks, x (um)
+     - pieces
+   * - cc_maj3_1
+     - none
+     - 0
+   * - cc_xorxnor_1
+     - none
+     - 0
+   * - cc_ha_1
+     - none
+     - 0
+   * - cc_xor3_1
+     - 1.92, 2.40, 5.28, 5.76, 6.24
+     - 5 vertical jumpers, 1.31 to 2.72 um long
 
 Extraction and simulation
 -------------------------
@@ -1057,9 +1207,6 @@ The cells below are listed in the library with method "none". cc_fa_1 has a sche
    * - cc_fa_2
      - as cc_fa_1, drive 2
      - cc_fa_1 with two-finger output stages
-   * - cc_xor3_1
-     - X = A ^ B ^ C
-     - modules 1 and 2 of the hybrid adder
    * - cc_fa28_1
      - as cc_fa_1
      - 28-transistor complementary CMOS mirror adder, the reference

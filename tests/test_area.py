@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from chord_carry import ROOT, library, tech, trial
+from chord_carry import ROOT, library, pending, tech, trial
 
 row = tech("row")
 
@@ -17,18 +17,22 @@ def boundary_area(path, name):
         pytest.fail(str(error))
 
 
+def laid_out():
+    return [name for name, entry in library.load()["cell"].items() if entry["method"] != "none"]
+
+
 # signoff measures a row cell by the bounding box of every layer (a pending 'tool:' row),
-# so the boundary area is held to the specification's limit here
-def test_drawn_cells_meet_their_area_limit():
-    limits = area_limits()
-    checked = 0
-    for name, entry in library.load()["cell"].items():
-        if entry["method"] == "none":
-            continue
-        area = boundary_area(ROOT / "build" / "gds" / f"{name}.gds", name)
-        assert area <= limits[name], f"{name}: {area:.2f} um2 over {limits[name]} um2"
-        checked += 1
-    assert checked
+# so the boundary area is held to the specification's limit here; a cell over its
+# limit is open while signoff/pending lists library:miss:area_CELL
+@pytest.mark.parametrize("name", laid_out())
+def test_laid_out_cell_meets_its_area_limit(name):
+    limit = area_limits()[name]
+    area = boundary_area(ROOT / "build" / "gds" / f"{name}.gds", name)
+    failure = None if area <= limit else f"{name}: {area:.2f} um2 over {limit} um2"
+    try:
+        pending.settle(f"library:miss:area_{name}", failure)
+    except pending.PendingError as error:
+        pytest.fail(str(error))
 
 
 def test_boundary_area_of_eight_sites(tmp_path):

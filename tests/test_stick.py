@@ -402,7 +402,7 @@ def test_unknown_pad_orientation_is_refused(tmp_path):
 
 
 def test_cells_stay_on_the_drawing_grid():
-    for name in ("cc_maj3_1", "cc_xorxnor_1", "cc_ha_1"):
+    for name in ("cc_maj3_1", "cc_xorxnor_1", "cc_ha_1", "cc_xor3_1"):
         layout, cell, _ = stick.draw(name)
         for index in layout.layer_indexes():
             marks = db.Region(cell.begin_shapes_rec(index)).grid_check(5, 5)
@@ -638,3 +638,23 @@ def test_landing_beside_the_next_row(tmp_path, offset, refused):
             stick.draw("cc_jumper_1", folder)
     else:
         stick.draw("cc_jumper_1", folder)
+
+
+# cc_xor3_1 carries p, pn, sn and C across its Metal1 on five jumpers, none on a pin's track
+def test_three_input_xor_draws_in_fifteen_sites_with_five_jumpers():
+    drawn = stick.generator("cc_xor3_1")
+    layout, cell, width = drawn.build()
+    assert width == 15 * 480
+    tracks = sorted(shapes.bbox().center().x // 480 for shapes in
+                    (piece for net in drawn.metal2.values() for piece in net.each()))
+    assert tracks == [4, 5, 11, 12, 13]
+    assert not set(tracks) & {spec[0] for spec in drawn.drawing.pins.values()}
+    assert sorted(drawn.metal2) == ["C", "p", "pn", "sn"]
+
+
+# the first cc_fa_1 attempt with jumpers (datasheet, cc_fa_1): its pn jumper lies off the tracks
+def test_adder_attempt_is_refused_off_the_tracks():
+    drawing = stick.load_drawing(ROOT / "tests" / "cases" / "fa1_attempt" / "cc_fa_1.draw.py")
+    schematic = spice.read(CELLS / "cc_fa_1.spice", "cc_fa_1")
+    with pytest.raises(stick.DrawError, match=r"track: jumper of pn ends at x 7\.590 um, 0\.390 um off"):
+        stick.Generator(drawing, schematic).build()

@@ -9,11 +9,11 @@ chord_carry is a library of arithmetic standard cells for IHP SG13G2. It holds t
 | cc_fa_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | schematic, not laid out |
 | cc_fa_2 | as cc_fa_1, drive 2 | listed, method "none" |
 | cc_ha_1 | S = A ^ B, CO = A & B | drawn |
-| cc_xor3_1 | X = A ^ B ^ C | schematic, not laid out |
+| cc_xor3_1 | X = A ^ B ^ C | drawn, with Metal2 jumpers |
 | cc_fa28_1 | as cc_fa_1, 28-transistor mirror adder | listed, method "none" |
 | cc_cmp42_1 | 4:2 compressor, S, CY and CO from A, B, C, D and CI | listed, method "none" |
 
-cc_maj3_1, cc_xorxnor_1 and cc_ha_1 are drawn. cc_fa_1 and cc_xor3_1 have schematics but no layout yet. The other cells are listed in cells/library.toml with method "none" and have no schematic or layout yet. The cells are described in the datasheet in doc/.
+cc_maj3_1, cc_xorxnor_1, cc_ha_1 and cc_xor3_1 are drawn. cc_fa_1 has a schematic but no layout yet. The other cells are listed in cells/library.toml with method "none" and have no schematic or layout yet. The cells are described in the datasheet in doc/.
 
 ## Building and testing
 
@@ -61,7 +61,7 @@ lclayout has its own environment because version 0.0.18 needs klayout 0.28. Unde
 
 ## Layout
 
-A cell is laid out in one of two ways, and its method in cells/library.toml says which. A drawn cell is built by the project's stick-diagram generator (chord_carry/stick.py) from cells/CELL.draw.py, which lists the schematic's devices in column order and the Metal1 path of each net. A drawing can break both diffusion strips between two columns, split a column's poly so that its NMOS and PMOS devices take different gate nets, give the fingers of one strip different widths (the wider diffusion steps down Gat.e before a narrower gate), and join gate columns with poly above the PMOS or below the NMOS fingers as well as on a Metal1 row. An lclayout cell is placed from a stored placement (cells/CELL.place.json) and routed by lclayout. Both are finished on the row template in tech/row.py, which draws the rails, taps and wells and checks the edge margins and the Via1 landings of the pins on the Metal2 tracks. The build stops when a cell has both a drawing and a placement.
+A cell is laid out in one of two ways, and its method in cells/library.toml says which. A drawn cell is built by the project's stick-diagram generator (chord_carry/stick.py) from cells/CELL.draw.py, which lists the schematic's devices in column order and the Metal1 path of each net. A drawing can break both diffusion strips between two columns, split a column's poly so that its NMOS and PMOS devices take different gate nets, give the fingers of one strip different widths (the wider diffusion steps down Gat.e before a narrower gate), and join gate columns with poly above the PMOS or below the NMOS fingers as well as on a Metal1 row. A drawing can also join two points of a net's Metal1 through a vertical Metal2 jumper, centred on a Metal2 track that holds no pin, with Via1 at both ends. A horizontal Metal2 piece needs an explicit mark, and the build prints the length and tracks of every piece. The generator refuses a drawing that breaks a Metal1, Metal2, Via1, contact, poly or Activ rule it checks (among them Act.c past a gate beside a narrower finger), and one that leaves a diffusion region without a contact of its net unless the region is a series node of a net found nowhere else. An lclayout cell is placed from a stored placement (cells/CELL.place.json) and routed by lclayout. Both are finished on the row template in tech/row.py, which draws the rails, taps and wells and checks the edge margins and the Via1 landings of the pins on the Metal2 tracks. The build stops when a cell has both a drawing and a placement.
 
 A cell's method follows one rule. A cell is laid out by lclayout when lclayout routes it, the adopted cell passes the row template's checks and the kit's DRC deck, and its prBoundary area meets the cell's area row in signoff/chord_carry.limits.toml. Otherwise the cell is drawn. cells/library.toml gives the reason for each cell's method (method_reason) and the trial run behind it (trial), and the datasheet gives the trial's table. The trial never writes to cells/. A placement enters cells/ only in the same change that sets the cell's method to lclayout.
 
