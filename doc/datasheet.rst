@@ -1080,7 +1080,7 @@ The lclayout trial (``python -m chord_carry.trial cc_xor3_1``, 2026-12-20 at 10:
 Sign-off
 ~~~~~~~~
 
-In ``signoff run signoff/chord_carry.toml --only drc,abutment,lvs,pex,lef,original`` of 2026-12-20 at 16:08, cc_xor3_1 passes drc (the kit's deck with its extra rules, which also reported no marker on the cell in a run of its own), abutment, lvs, pex, lef and original.
+In ``signoff run signoff/chord_carry.toml`` of 2026-12-20 at 16:31 (verdict SIGNOFF OPEN), cc_xor3_1 passes drc (the kit's deck with its extra rules, which also reported no marker on the cell in a run of its own), abutment, lvs (16 devices and 6 ports), pex, lef and original, and logic, liberty and arcs at both corners, and the routed block uses it. The transition, error and delay rows of the xor3_1 bench pass. Its kit ratio rows and its area row (33.72 um\ :sup:`2` by signoff's bounding box of every layer, 27.22 um\ :sup:`2` by prBoundary) fail and stand on the pending list.
 
 Metal2 inside cells
 -------------------
@@ -1180,7 +1180,7 @@ Energy drawn through an input from its driver is not in the Liberty energy, whic
 
 The Verilog models in verilog/ are built of gate primitives from each output's function, with ``specify`` paths read from the typical Liberty at 0.3294 ns input transition and 0.0648 pF, the table centre. A group with a ``when`` becomes a conditional path.
 
-``signoff run`` passes logic, liberty, arcs and rebuilt for the three drawn cells at both corners. The arcs check re-simulates one grid point of each delay and slew table within 5 % or 2 ps, and the pin capacitances, three leakage states and each pin's energy within a factor of 1.35.
+``signoff run`` passes logic, liberty, arcs and rebuilt for the four drawn cells at both corners (run of 2026-12-20 at 16:31). The arcs check re-simulates one grid point of each delay and slew table within 5 % or 2 ps, and the pin capacitances, three leakage states and each pin's energy within a factor of 1.35.
 
 Characterisation time
 ~~~~~~~~~~~~~~~~~~~~~
