@@ -1007,7 +1007,7 @@ Metal1 and poly alone cannot make the crossings. p and pn leave the pass pairs o
      - 0 and 7
      - from its row over the sum stage to its NMOS contact
 
-Each jumper is a 0.2 um Metal2 piece on its track with a Via1 at both ends, and every landing that has a wire on the next row is drawn 25 nm away from that wire (M1.b). The room that the cell takes beyond its 5.42 um of bare columns goes mainly to these jumpers: 0.43 um in the first break for the pn and p pair, 0.33 um in the restoring strip (0.11 um of it to clear the inverter's gate pad from the X strap) and 0.36 um in the sum stage to bring the regions onto the tracks, because the tracks are 0.48 um apart and contacted gates 0.51 um, and 0.22 um in the second break for pn's climb between A's strap and VSS. The C pin's piece under the sum stage is the pin, and its piece at the PMOS contact, which only the jumper reaches, is an obstruction in the LEF. The antenna areas follow C through the jumper.
+Each jumper is a 0.2 um Metal2 piece on its track with a Via1 at both ends, and every landing that has a wire on the next row is drawn 25 nm away from that wire (M1.b). The room that the cell takes beyond its 5.42 um of bare columns goes mainly to these jumpers: 0.43 um in the first break for the pn and p pair, 0.33 um in the restoring strip (0.11 um of it to clear the inverter's gate pad from the X strap) and 0.36 um in the sum stage to bring the regions onto the tracks, because the tracks are 0.48 um apart and contacted gates 0.51 um, and 0.22 um in the second break for pn's climb between A's strap and VSS. A 14-site drawing was tried (2026-12-20, not committed). With the pn and p jumpers on tracks 3 and 4, p crossing the pass pairs on row 7 and sn on row 6, the inverter strip and the first break take 0.48 um less, and everything up to A's strap is accepted. The sum stage then receives p on row 7 and sn on row 6, and two refusals remain there: sn's jumper landing on row 6 comes 0.13 um above pn's contact at d9 (M1.b), and p's step from row 7 down to its gate pad has no x that clears both that landing and VDD's contact at d10, which the narrow XMP3 allows only on row 7. The C pin's piece under the sum stage is the pin, and its piece at the PMOS contact, which only the jumper reaches, is an obstruction in the LEF. The antenna areas follow C through the jumper.
 
 .. list-table::
    :header-rows: 1
