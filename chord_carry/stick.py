@@ -698,32 +698,8 @@ class Generator:
         for net, box in rails.items():
             metal.setdefault(net, db.Region()).insert(box)
             metal[net].merge()
-        nets = sorted(metal)
 
-        # Metal1 width, space, area
-        for net in nets:
-            for pair in metal[net].width_check(rules.dbu("M1.a")).each():
-                self.fail("M1.a", f"{net} is narrower than {rules['M1.a']} um at {box_text(pair.bbox())}")
-            for pair in metal[net].space_check(rules.dbu("M1.b")).each():
-                self.fail("M1.b", f"{net} has a notch under {rules['M1.b']} um at {box_text(pair.bbox())}")
-            for polygon in metal[net].each():
-                if polygon.area() < rules["M1.d"] / DBU / DBU:
-                    self.fail("M1.d", f"{net} piece {box_text(polygon.bbox())} is under {rules['M1.d']} um2")
-            groups = self.joined(net, metal[net])
-            if len(groups) != 1:
-                pieces = "; ".join(", ".join(box_text(polygon.bbox()) for polygon in group)
-                                   for group in groups)
-                self.fail("open", f"Metal1 of {net} is in {len(groups)} pieces, with its jumpers: {pieces}")
-        for first in range(len(nets)):
-            for second in range(first + 1, len(nets)):
-                a, b = metal[nets[first]], metal[nets[second]]
-                overlap = a & b
-                if not overlap.is_empty() or not a.interacting(b).is_empty():
-                    self.fail("short", f"Metal1 of {nets[first]} and {nets[second]} touch at "
-                                       f"{box_text(a.interacting(b).bbox())}")
-                for pair in a.separation_check(b, rules.dbu("M1.b")).each():
-                    self.fail("M1.b", f"Metal1 of {nets[first]} {box_text(pair.first.bbox())} is under "
-                                      f"{rules['M1.b']} um from {nets[second]} {box_text(pair.second.bbox())}")
+        self.check_layer("Metal1", metal, "M1.a", "M1.b", "M1.d", opens=True)
 
         self.check_metal2()
 
@@ -810,27 +786,40 @@ class Generator:
             groups.setdefault(find(index), []).append(piece)
         return list(groups.values())
 
-    def check_metal2(self):
+    def check_layer(self, layer, metal, width, space, area, opens=False):
+        """Width, notch and area of each net's shapes on a metal layer, then shorts and spacing
+        between nets; with opens, every net must be one piece once its jumpers join it."""
         rules = self.rules
-        metal2 = {net: shapes.merged() for net, shapes in self.metal2.items()}
-        nets = sorted(metal2)
+        label = "" if layer == "Metal1" else f"{layer} of "
+        nets = sorted(metal)
         for net in nets:
-            for pair in metal2[net].width_check(rules.dbu("M2.a")).each():
-                self.fail("M2.a", f"Metal2 of {net} is narrower than {rules['M2.a']} um at {box_text(pair.bbox())}")
-            for pair in metal2[net].space_check(rules.dbu("M2.b")).each():
-                self.fail("M2.b", f"Metal2 of {net} has a gap under {rules['M2.b']} um at {box_text(pair.bbox())}")
-            for polygon in metal2[net].each():
-                if polygon.area() < rules["M2.d"] / DBU / DBU:
-                    self.fail("M2.d", f"Metal2 of {net} {box_text(polygon.bbox())} is under {rules['M2.d']} um2")
+            for pair in metal[net].width_check(rules.dbu(width)).each():
+                self.fail(width, f"{label}{net} is narrower than {rules[width]} um at {box_text(pair.bbox())}")
+            for pair in metal[net].space_check(rules.dbu(space)).each():
+                self.fail(space, f"{label}{net} has a notch under {rules[space]} um at {box_text(pair.bbox())}")
+            for polygon in metal[net].each():
+                if polygon.area() < rules[area] / DBU / DBU:
+                    self.fail(area, f"{label}{net} piece {box_text(polygon.bbox())} is under {rules[area]} um2")
+            if opens:
+                groups = self.joined(net, metal[net])
+                if len(groups) != 1:
+                    pieces = "; ".join(", ".join(box_text(polygon.bbox()) for polygon in group)
+                                       for group in groups)
+                    self.fail("open", f"{layer} of {net} is in {len(groups)} pieces, with its jumpers: {pieces}")
         for first in range(len(nets)):
             for second in range(first + 1, len(nets)):
-                a, b = metal2[nets[first]], metal2[nets[second]]
-                if not a.interacting(b).is_empty():
-                    self.fail("short", f"Metal2 of {nets[first]} and {nets[second]} touch at "
+                a, b = metal[nets[first]], metal[nets[second]]
+                if not (a & b).is_empty() or not a.interacting(b).is_empty():
+                    self.fail("short", f"{layer} of {nets[first]} and {nets[second]} touch at "
                                        f"{box_text(a.interacting(b).bbox())}")
-                for pair in a.separation_check(b, rules.dbu("M2.b")).each():
-                    self.fail("M2.b", f"Metal2 of {nets[first]} {box_text(pair.first.bbox())} is under "
-                                      f"{rules['M2.b']} um from {nets[second]} {box_text(pair.second.bbox())}")
+                for pair in a.separation_check(b, rules.dbu(space)).each():
+                    self.fail(space, f"{layer} of {nets[first]} {box_text(pair.first.bbox())} is under "
+                                     f"{rules[space]} um from {nets[second]} {box_text(pair.second.bbox())}")
+
+    def check_metal2(self):
+        rules = self.rules
+        self.check_layer("Metal2", {net: shapes.merged() for net, shapes in self.metal2.items()},
+                         "M2.a", "M2.b", "M2.d")
         vias = db.Region()
         for shapes in self.vias.values():
             vias += shapes
