@@ -96,6 +96,33 @@ def test_missing_rule_fails(tmp_path):
         rules["M1.b"]
 
 
+# Metal2 takes the table's Mn values, and M2.c1 lives only in the extra rules' table
+def test_metal2_and_extra_rules_are_read():
+    rules = Rules()
+    assert (rules["M2.a"], rules["M2.b"], rules["M2.d"]) == (0.2, 0.21, 0.144)
+    assert rules["M2.c1"] == 0.05
+
+
+@pytest.mark.parametrize("table, message", [
+    ("| M2.c1 | Min. Metal2 endcap enclosure of Via1 | 0.05 |\n", None),
+    ("| M2.c1 | Min. Metal2 endcap enclosure of Via1 | five |\n", "rule M2.c1 in .* is not a number: 'five'"),
+    ("| M2.c | Min. Metal2 enclosure of Via1 | 0.005 |\n", "rule M2.c1 is missing from .* and"),
+    (None, "the extra rule table .* is missing"),
+])
+def test_extra_rule_table(tmp_path, table, message):
+    path = tmp_path / "rules.json"
+    path.write_text('{"drc_rules": {"M1_a": 0.16}}')
+    extra = tmp_path / "extra_rules.md"
+    if table is not None:
+        extra.write_text("|Rule |Description |Value (um) |\n|-----|-----|-----|\n" + table)
+    rules = Rules(path, extra=extra)
+    if message is None:
+        assert rules["M2.c1"] == 0.05
+    else:
+        with pytest.raises(RuleError, match=message):
+            rules["M2.c1"]
+
+
 def test_garbled_rule_file_fails(tmp_path):
     path = tmp_path / "rules.json"
     path.write_text('{"drc_rules": ')
