@@ -887,7 +887,7 @@ With Metal2 jumpers, a first drawing (tests/cases/fa1_attempt/cc_fa_1.draw.py, 2
 cc_xor3_1
 ---------
 
-cc_xor3_1 is a three-input XOR, X = A ^ B ^ C, at drive strength 1. It is the sum half of the hybrid adder, and with cc_maj3_1 beside it forms a split full adder. It is the first cell of the library that carries internal nets on Metal2.
+cc_xor3_1 is a three-input XOR, X = A ^ B ^ C, at drive strength 1. It is the sum half of the hybrid adder, and with cc_maj3_1 beside it forms a split full adder. It is the first cell of the library with Metal2 inside it.
 
 .. list-table::
    :header-rows: 1
