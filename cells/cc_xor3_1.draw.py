@@ -1,3 +1,6 @@
+# gate columns g1..g8, left to right: (NMOS, PMOS); three strips: the inverter with
+# the restoring devices, the pass pairs, and the feedback pair sharing columns with
+# the sum stage (XMN3 beside XMP6 on pn, XMN6 beside XMP3 on p), so none is split
 columns = [
     ("XMN8", "XMP8"),
     ("XMN5", "XMP5"),
@@ -11,6 +14,7 @@ columns = [
     ("XMN6", "XMP3"),
 ]
 
+# A reaches the restoring strip by poly below the NMOS fingers
 bridges = [("g3", "g4", "bottom")]
 
 gates = {
@@ -23,6 +27,9 @@ gates = {
     "g8": (5, "right", "vertical"),
 }
 
+# regions: d0 X, d1 rails, d2 k, d3 p and pn, d4 B, d5 pn and p, d6 A, d7 VSS and C,
+# d8 p and sn, d9 sn and pn, d10 C and VDD. sn crosses the pass pairs on row 7 and
+# drops to the inverter's gate at d2; pn leaves them on row 0, p on row 6.
 paths = {
     "VSS": [[("d1", 0), ("d1", "rail")], [("d7", 0), ("d7", "rail")]],
     "VDD": [[("d1", 7), ("d1", "rail")], [("d10", 7), ("d10", "rail")]],
@@ -36,6 +43,9 @@ paths = {
     "C": [[("b2", 5), ("d7", 5), ("t11", 5)], [("t11", 2), ("d10", 2), ("d10", 0)], [("g7", 2), ("g7", 3)]],
 }
 
+# Metal2 makes the crossings: pn and p around B's row 3 wire beside the restoring
+# strip, C from its PMOS contact to its wire on row 2, and p and sn down to their
+# NMOS contacts in the sum stage. Landings beside a used row move 25 nm off it.
 jumpers = {
     "pn": [(("d3", 0, -0.025), ("d3", 6, -0.025))],
     "p": [(("t5", 1, 0.025), ("t5", 6, -0.025)), (("d8", 0, -0.025), ("d8", 6, -0.025))],
@@ -43,6 +53,8 @@ jumpers = {
     "C": [(("t11", 2, -0.025), ("t11", 5, -0.025))],
 }
 
+# room for the two jumper pairs to sit on tracks, for pn's climb in the second
+# break and for the gate pads of the pass pairs
 space = {"d0": 0.11, "d1": 0.12, "d2": 0.1, "b1": 0.425, "d4": 0.05, "d5": 0.14, "d6": 0.05, "b2": (0.22, 0.025), "d7": 0.355, "d8": 0.1, "d9": 0.05}
 
 pads = {"d9/5": ("horizontal", -0.025)}
