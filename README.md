@@ -80,7 +80,7 @@ Adoption of an lclayout cell grows every Metal1 shape it adds (end caps, Via1 la
 | signoff/ | sign-off configuration, locked limits and pending list |
 | block/ | ORFS configuration of the multiplier block: config.mk, constraint.sdc, routing tracks, metal fill, the dont_touch script and the STA script |
 | doc/ | reference manual: datasheet, multiplier block, sizing study and design review |
-| tests/ | pytest, with inputs written for the tests in cases/, files taken from elsewhere in fixtures/ and fault patches in faults/ |
+| tests/ | pytest, with inputs written for the tests in cases/, files taken from elsewhere in fixtures/, and the planted faults (patches and a script that damages a built layout) in faults/ |
 
 ## CI
 
