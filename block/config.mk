@@ -21,8 +21,8 @@ export ADDITIONAL_SLOW_LIBS = $(CHORD_ROOT)/lib/chord_carry_slow_1p08V_125C.lib
 export MAKE_TRACKS = $(BLOCK_DIR)/make_tracks.tcl
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 
-# decaps break M1.b beside the library's cells
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# the platform's fill cells apply, decaps included. The decaps are clean beside and
+# above the library's cells and bring the die's Activ density over AFil.g.
 
 # core origin on the site grid, 20 um inside the die for the power ring
 export DIE_AREA = 0 0 163.2 163.38

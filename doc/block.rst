@@ -79,7 +79,9 @@ The product is checked over all 65,536 input pairs by ``make block-sim``, which 
 Physical design
 ---------------
 
-The die is 163.20 um x 163.38 um with the core at (24.00, 26.46) to (139.20, 136.08) um. The core origin lies on the 0.48 um site grid (the platform snaps its y to the row height), and the 24 um margin holds the platform's TopMetal1 and TopMetal2 power ring. Signal tracks are 0.48 um apart in x and 0.42 um in y on Metal1 to Metal5 (block/make_tracks.tcl). The fill cells are sg13g2_fill_1 and sg13g2_fill_2 only, because the kit's decaps break M1.b beside the library's cells. The flow's metal fill takes block/fill.json in place of the platform's, with shapes down to 1 um on Metal1 to Metal5, 0.42 um from drawn metal and 0.6 um from other fill. The platform's 2 um by 5 um Metal1 shapes found no room in the block (no Metal1 fill at all), while 1 um shapes fit between the rails of a row.
+The die is 163.20 um x 163.38 um with the core at (24.00, 26.46) to (139.20, 136.08) um. The core origin lies on the 0.48 um site grid (the platform snaps its y to the row height), and the 24 um margin holds the platform's TopMetal1 and TopMetal2 power ring. Signal tracks are 0.48 um apart in x and 0.42 um in y on Metal1 to Metal5 (block/make_tracks.tcl). The fill cells are the platform's: sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8. In the ORFS run of 2026-12-20 at 16:59 a library cell abuts a decap in its row 15 times and faces one across a row boundary 58 times, and the kit's deck marks none of these junctions (see Shuttle DRC).
+
+The flow's metal fill takes block/fill.json in place of the platform's. Every fill shape keeps 0.42 um from drawn metal (MFil.c). On Metal2 and Metal3 the flow tries twelve shapes, from 5 um x 3 um down to 1 um x 1 um, largest first, with 0.42 um between fills, the least that M2Fil.b and M3Fil.b allow. Metal1, Metal4 and Metal5 take shapes down to 1 um wide with 0.6 um between fills. The flow fills the core only (density_fill takes the core area unless it is given another), so Metal2 and Metal3 must be denser in the core to bring the die over 35 %. With decaps in the rows the flow places no Metal1 fill, because no gap left between the cells' and the decaps' Metal1 holds a whole shape, and the rows' own Metal1, decaps included, gives the core 42 %. Before the decaps, the 1 um shapes fitted between the rails of a row where the platform's 2 um x 5 um shapes found no room.
 
 repair_design resizes drivers by load, and cc_fa_1, cc_fa_2 and cc_fa28_1 share pins and function, so it could exchange them and leave a cell out of the block. The library's instances are therefore dont_touch from the start of the floorplan (block/dont_touch.tcl). OpenROAD's global_connect skips dont_touch instances, so the same script joins their VDD and VSS pins before it sets the mark.
 
@@ -88,7 +90,7 @@ The clock period is 6.0 ns (block/constraint.sdc), with input and output delays 
 Results
 -------
 
-The figures below are from ``make test`` of 2026-12-20 at 16:20, the first block with cc_xor3_1 in it (two split adders with cc_maj3_1), with the block's own metal fill (OR_SEED 1). The run of 11:32 before cc_xor3_1 joined gave 342 instances, 5024.26 um2 by Liberty and setup slacks of 2.767 ns and 0.886 ns. The flow alone took 2 min 34 s on two cores in the run of 08:57, before the resizing.
+The figures below are from ``make test`` of 2026-12-20 at 16:20, the first block with cc_xor3_1 in it (two split adders with cc_maj3_1), with the block's own metal fill (OR_SEED 1). The run of 11:32 before cc_xor3_1 joined gave 342 instances, 5024.26 um2 by Liberty and setup slacks of 2.767 ns and 0.886 ns. The flow alone took 2 min 34 s on two cores in the run of 08:57, before the resizing. The ORFS run of 16:59 differs only in its fill (decaps among the fill cells, denser Metal2 and Metal3 fill) and gives the same cells, area, slack and detailed route as the run of 16:20, because both fills are placed after the detailed route. Its stages took 64 s on six cores.
 
 .. list-table:: Routed block
    :header-rows: 1
@@ -178,55 +180,92 @@ Shuttle DRC
 
 Any marker fails the target unless signoff/pending holds the row library:drc:shuttle, and a clean run fails while that row is still there. A deck whose last rule does not appear in the report also fails it.
 
-The run of 2026-12-20 at 11:35 (one core) marks the three global density minimums below and nothing else. Every rule of the main deck, the extra rules and the antenna rules are clean. The density of the die after both fills is as follows, beside the run of 09:23, before the block had fill of its own.
+The run of 2026-12-20 at 17:01 (one core), on the ORFS run of 16:59, marks nothing. Every rule of the main deck, the extra rules with the filler rules, the density rules and the antenna rules is clean, and signoff/pending holds no row library:drc:shuttle. The densities of the die after both fills are given below beside two earlier runs. The run of 16:23 had sg13g2_fill_1 and sg13g2_fill_2 as the only fill cells and 0.6 um between Metal2 and Metal3 fills, and it marked AFil.g, M2.j and M3.j. The run of 09:23 came before the block had fill of its own.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 12 14
+   :widths: 14 10 10 10 14
 
    * - layer
-     - density
-     - without the block's fill
+     - 17:01
+     - 16:23
+     - 09:23
      - kit limits
    * - Activ
+     - 38.5 %
      - 33.1 %
      - 33.1 %
-     - 35 to 55 % (AFil.g marked)
+     - 35 to 55 %
    * - GatPoly
-     - 21.4 %
+     - 25.6 %
+     - 21.3 %
      - 21.4 %
      - at least 15 %
    * - Metal1
-     - 39.1 %
+     - 36.9 %
+     - 38.9 %
      - 28.0 %
      - 35 to 60 %
    * - Metal2
-     - 30.8 %
+     - 38.2 %
+     - 30.6 %
      - 23.5 %
-     - 35 to 60 % (M2.j marked)
+     - 35 to 60 %
    * - Metal3
-     - 34.2 %
+     - 42.3 %
+     - 34.6 %
      - 24.9 %
-     - 35 to 60 % (M3.j marked)
+     - 35 to 60 %
    * - Metal4
-     - 45.6 %
+     - 45.8 %
+     - 45.8 %
      - 36.6 %
      - 35 to 60 %
    * - Metal5
+     - 45.6 %
      - 45.6 %
      - 36.6 %
      - 35 to 60 %
    * - TopMetal1
      - 33.6 %
      - 33.6 %
+     - 33.6 %
      - 25 to 70 %
    * - TopMetal2
      - 31.3 %
      - 31.3 %
+     - 31.3 %
      - 25 to 70 %
 
-The flow's fill cannot add Activ, and the kit's filler puts no Activ fill in the rows of cells, where the core holds 30 % Activ against 36 % in the margin around it (measured on the tile of 09:23).
+The run of 11:35, before cc_xor3_1 joined the block, gave Metal1 39.1 %, Metal2 30.8 %, Metal3 34.2 % and 45.6 % on Metal4 and Metal5.
 
-The kit's filler places 1 um and 3.5 um squares at least 0.42 um from drawn metal of the same layer, and the figures above were not broken down further by region. The global density rules are judged over a whole chip, where the tile's shortfall can be made up, but the tile is held to them here.
+The margin around the core is 53 % of the die and holds only the kit's filler. That filler places 1 um squares and larger ones (3.5 um on Metal1 and Metal2, 4 um above) 1.5 um or 2 um apart and at least 0.42 um from drawn metal, which gives the margin 28 % on Metal2 and Metal3. Neither fill adds Activ in the rows of cells. The tiles of 16:23 and 17:01 compare as follows.
 
-signoff's routed check runs the kit's DRC deck and LVS on the routed GDS itself, without fill, and requires every drawn row cell in the block.
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12
+
+   * - layer
+     - core, 17:01
+     - core, 16:23
+     - margin, 17:01
+   * - Activ
+     - 41.3 %
+     - 29.9 %
+     - 36.0 %
+   * - Metal1
+     - 42.2 %
+     - 46.4 %
+     - 32.1 %
+   * - Metal2
+     - 49.6 %
+     - 33.2 %
+     - 28.0 %
+   * - Metal3
+     - 57.9 %
+     - 41.7 %
+     - 28.3 %
+
+The global density rules are judged over a whole chip, and the tile is held to them here.
+
+signoff's routed check runs the kit's DRC deck and LVS on the routed GDS itself, without the kit's filler, and requires every drawn row cell in the block. On the ORFS run of 16:59 (``signoff run signoff/chord_carry.toml --only routed``, 2026-12-20 at 17:03) the deck marks nothing and LVS matches 4394 devices, while the four cells that are not drawn stay open in signoff/pending.
