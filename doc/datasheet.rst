@@ -1185,7 +1185,7 @@ The Verilog models in verilog/ are built of gate primitives from each output's f
 Characterisation time
 ~~~~~~~~~~~~~~~~~~~~~
 
-Both cells at both corners took 116.6 s on two cores (``taskset -c 0,1 python -m chord_carry.characterise cc_xorxnor_1 cc_maj3_1``, 2026-12-19 at 23:16), and on one core 130.7 s for cc_xorxnor_1 and 101.4 s for cc_maj3_1. cc_ha_1 at both corners took 36.0 s on two cores (``taskset -c 0,1 python -m chord_carry.characterise cc_ha_1``, 2026-12-20 at 02:58), less than the 45 s a corner projected below for one core. Each of its six groups (A and B to S under either parity of the other input, and A and B to CO) allows one side state, so no side-state search runs. In the clean-clone CI run of 2026-12-20 at 02:44 on two cores, the views stage (layout, LEF, extraction and characterisation of the three drawn cells at both corners, Liberty and Verilog) took 124 s and the whole run 345 s. A 25-point run of cc_xorxnor_1 takes about 8 s on one core, 0.3 s a transient. cc_maj3_1 needs two runs a group, because its rise and fall take different side states, and a 5-point search run for each state.
+Both cells at both corners took 116.6 s on two cores (``taskset -c 0,1 python -m chord_carry.characterise cc_xorxnor_1 cc_maj3_1``, 2026-12-19 at 23:16), and on one core 130.7 s for cc_xorxnor_1 and 101.4 s for cc_maj3_1. cc_ha_1 at both corners took 36.0 s on two cores (``taskset -c 0,1 python -m chord_carry.characterise cc_ha_1``, 2026-12-20 at 02:58), less than the 45 s a corner projected below for one core. Each of its six groups (A and B to S under either parity of the other input, and A and B to CO) allows one side state, so no side-state search runs. cc_xor3_1 at both corners took 206.2 s on two cores (``taskset -c 2,3 python -m chord_carry.characterise cc_xor3_1 --jobs 2``, 2026-12-20 at 17:14). Each of its six parity groups allows two side states. The groups of A and B come apart into one group a state, and those of C stay whole, so each Liberty holds ten groups for the cell. In the clean-clone CI run of 2026-12-20 at 16:51 on two cores, the views stage (layout, LEF, extraction and characterisation of the four drawn cells at both corners, Liberty, Verilog and the routed block beside them) took 444 s. In the clean-clone CI run of 2026-12-20 at 02:44 on two cores, the views stage (layout, LEF, extraction and characterisation of the three drawn cells at both corners, Liberty and Verilog) took 124 s and the whole run 345 s. A 25-point run of cc_xorxnor_1 takes about 8 s on one core, 0.3 s a transient. cc_maj3_1 needs two runs a group, because its rise and fall take different side states, and a 5-point search run for each state.
 
 Projected to all eight cells with the run time growing with the transistor count (about 0.53 s a transistor for a 25-point run), the full adders take about 300 s a corner each, cc_xor3_1 about 140 s, cc_ha_1 about 45 s and cc_cmp42_1 about 1,300 s with its sum tables' eight-state searches. That is about 42 minutes on two cores for both corners, and about 20 minutes without the compressor, so the 12-minute line of the architecture does not hold once the adders join. Moving the side-state search out of CI saves about a tenth. A coarser time step (a fixed 10 ps largest step runs 40 % faster, but moves the slews at the lightest load by up to 1.9 ps, near the arcs check's 2 ps) or characterising only the cells whose extracted netlists changed would be needed to keep characterisation in CI, and each cell's time is measured before it joins.
 
