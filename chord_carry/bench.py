@@ -32,8 +32,8 @@ WAVES = "waves.txt"
 MAIN = "main"
 REFERENCE = "reference"
 
-FIGURES = ("transitions", "errors", "delay_ps", "skew", "energy_fj", "kit_delay_ratio",
-           "kit_energy_ratio", "kit_pdp_ratio")
+FIGURES = ("transitions", "errors", "glitches", "delay_ps", "skew", "energy_fj", "kit_glitches",
+           "kit_delay_ratio", "kit_energy_ratio", "kit_pdp_ratio")
 
 
 class BenchError(Exception):
@@ -66,6 +66,7 @@ class Side:
     duration: float
     # unloaded drivers' charge, which a cell-only run takes from a stored record
     reference: float = field(default=None, kw_only=True)
+    glitches: int = field(default=None, kw_only=True)
 
     def worst(self, output=None):
         chosen = {key: value for key, value in self.delays.items()
@@ -464,6 +465,42 @@ def judge(waves, side, setup, vectors):
     return errors, delays, input_times
 
 
+def pulses(times, values, level, vdd, start, end):
+    """Pulses within [start, end] that cross half the supply away from level and back."""
+    found = crossings(times, values, vdd / 2, start, end)
+    away = -1 if level else 1
+    return sum(1 for first, second in zip(found, found[1:])
+               if first[1] == away and second[1] == -away)
+
+
+def count_glitches(waves, levels, setup, vectors):
+    """Pulses on the traces of levels (net to its level in each vector), counted in every
+    transition that leaves the trace's level alone."""
+    times = waves["time"]
+    starts = sequences.starts(vectors, setup.period, setup.lead)
+    stop = sequences.length(vectors, setup.period, setup.lead)
+    if times[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"the waveforms end at {times[-1]:.6g} s, before {stop:.6g} s")
+    ends = starts[1:] + [stop]
+    count = 0
+    for name, wanted in levels.items():
+        values = waves.get(name)
+        if values is None or len(values) != len(times):
+            raise BenchError(f"no full waveform of {name} to count glitches on")
+        for index in range(1, len(vectors)):
+            if wanted[index] == wanted[index - 1]:
+                count += pulses(times, values, wanted[index], setup.corner.vdd, starts[index],
+                                ends[index])
+    return count
+
+
+def glitches(waves, side, setup, vectors):
+    """Output pulses past half the supply in transitions whose settled output is unchanged."""
+    levels = [expected(setup.functions, setup.inputs, vector) for vector in vectors]
+    return count_glitches(waves, {net(side, output): [level[output] for level in levels]
+                                  for output in setup.outputs}, setup, vectors)
+
+
 # figures
 
 def energy(charges, reference, side, vdd):
@@ -489,6 +526,12 @@ def pdp(total_energy, duration, delay):
     if duration <= 0:
         raise BenchError("the sequence has no duration")
     return total_energy / duration * delay
+
+
+def glitch_count(side, name):
+    if side.glitches is None:
+        raise BenchError(f"the {name} has no glitch count")
+    return side.glitches
 
 
 def ratios(cell, kit, count):
@@ -531,7 +574,8 @@ def simulate(setup, folder, stored=None):
         errors, delays, input_times = judge(waves, side, setup, vectors)
         found[side] = Side(errors, delays, input_times,
                            energy(charges, reference, side, setup.corner.vdd) / count, duration,
-                           reference=reference[f"q_{side}_drive"])
+                           reference=reference[f"q_{side}_drive"],
+                           glitches=glitches(waves, side, setup, vectors))
     if stored is not None:
         found["kit"] = stored["kit"]
     return found
@@ -544,10 +588,12 @@ def figures(setup, found, result=None):
     count = len(vectors_for(setup.inputs)) - 1
     result["transitions"] = count
     result["errors"] = cell.errors
+    result["glitches"] = glitch_count(cell, "cell")
     result["delay_ps"] = cell.worst() * 1e12
     if len(setup.outputs) == 2:
         result["skew"] = skew({output: cell.worst(output) for output in setup.outputs})
     result["energy_fj"] = cell.energy * 1e15
+    result["kit_glitches"] = glitch_count(kit, "kit composition")
     if kit.errors:
         raise BenchError(f"the kit composition of {setup.cell} errs in {kit.errors} vectors, "
                          f"so no ratio to it means anything")
@@ -564,7 +610,7 @@ def show(result, names=FIGURES):
 
 def record(setup, found, path, kit_from=None):
     def side_record(side):
-        return {"errors": side.errors, "energy_fj": side.energy * 1e15,
+        return {"errors": side.errors, "glitches": side.glitches, "energy_fj": side.energy * 1e15,
                 "reference_charge": side.reference,
                 "worst_ps": {output: side.worst(output) * 1e12 for output in setup.outputs
                              if any(key[1] == output for key in side.delays)},
@@ -603,10 +649,13 @@ def stored_kit(path, setup):
         delays = {(int(entry["transition"]), str(entry["output"])): float(entry["ps"]) * 1e-12
                   for entry in kit["delays_ps"]}
         side = Side(int(kit["errors"]), delays, {}, float(kit["energy_fj"]) * 1e-15,
-                    count * setup.period, reference=float(kit["reference_charge"]))
+                    count * setup.period, reference=float(kit["reference_charge"]),
+                    glitches=kit["glitches"])
         cell_reference = float(cell["reference_charge"])
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"stored result {path} is garbled: {error!r}") from None
+    if isinstance(side.glitches, bool) or not isinstance(side.glitches, int) or side.glitches < 0:
+        raise BenchError(f"stored result {path} has a glitch count of {side.glitches!r}")
     for index, output in delays:
         if not 0 < index <= count or output not in setup.outputs:
             raise BenchError(f"stored result {path} has a delay of {output} in transition {index}")

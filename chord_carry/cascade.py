@@ -13,8 +13,8 @@ STAGES = 4
 CARRY_IN = "CI"
 CARRY_OUT = "CO"
 
-FIGURES = ("transitions", "errors", "delay_ps", "energy_fj", "power_first_uw", "pdp_first_fj",
-           "kit_delay_ratio", "kit_energy_ratio", "kit_pdp_ratio")
+FIGURES = ("transitions", "errors", "glitches", "delay_ps", "energy_fj", "power_first_uw",
+           "pdp_first_fj", "kit_glitches", "kit_delay_ratio", "kit_energy_ratio", "kit_pdp_ratio")
 
 # adders 2 to 4 propagate, so the first adder's carry ripples through all four
 HOLD = {"A": 1, "B": 0}
@@ -252,6 +252,15 @@ def judge(waves, side, setup, vectors):
     return errors, delays, input_times
 
 
+def glitches(waves, side, setup, vectors):
+    """Pulses past half the supply on every adder's outputs, in the transitions that leave the
+    output's settled level alone."""
+    levels = [ripple(setup, vector) for vector in vectors]
+    traces = {node(side, stage, output): [found[stage - 1][output] for found in levels]
+              for stage in range(1, STAGES + 1) for output in setup.outputs}
+    return bench.count_glitches(waves, traces, setup, vectors)
+
+
 def read_waves(folder, setup):
     return bench.read_waves(Path(folder) / bench.MAIN / bench.WAVES, traces(setup))
 
@@ -275,7 +284,7 @@ def simulate(setup, folder, vectors=None):
         first = first_energy(charges, reference, side, setup.corner.vdd)
         others = -charges[f"q_{side}"] * setup.corner.vdd
         found[side] = Side(errors, delays, input_times, (first + others) / count, duration,
-                           first / count)
+                           first / count, glitches=glitches(waves, side, setup, vectors))
     return found
 
 
@@ -293,6 +302,7 @@ def figures(setup, found, result=None):
     count = len(cell.input_times)
     result["transitions"] = count
     result["errors"] = cell.errors
+    result["glitches"] = bench.glitch_count(cell, "cell cascade")
     result["delay_ps"] = cell.worst() * 1e12
     result["energy_fj"] = cell.energy * 1e15
     if cell.first is None or cell.first <= 0:
@@ -300,6 +310,7 @@ def figures(setup, found, result=None):
     power = cell.first * count / cell.duration
     result["power_first_uw"] = power * 1e6
     result["pdp_first_fj"] = power * cell.worst() * 1e15
+    result["kit_glitches"] = bench.glitch_count(kit, "kit cascade")
     if kit.errors:
         raise BenchError(f"the kit cascade of {setup.cell} errs in {kit.errors} vectors, "
                          f"so no ratio to it means anything")

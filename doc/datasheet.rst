@@ -1082,6 +1082,47 @@ Sign-off
 
 In ``signoff run signoff/chord_carry.toml`` of 2026-12-20 at 16:31 (verdict SIGNOFF OPEN), cc_xor3_1 passes drc (the kit's deck with its extra rules, which also reported no marker on the cell in a run of its own), abutment, lvs (16 devices and 6 ports), pex, lef and original, and logic, liberty and arcs at both corners, and the routed block uses it. The transition, error and delay rows of the xor3_1 bench pass. Its kit ratio rows and its area row (33.72 um\ :sup:`2` by signoff's bounding box of every layer, 27.22 um\ :sup:`2` by prBoundary) fail and stand on the pending list.
 
+Glitches
+--------
+
+The transitions bench and the cascade bench count glitches on the cell (the figure glitches) and on its kit composition (kit_glitches). A glitch is an output pulse that crosses half the supply and returns within a vector whose settled output does not change. A pulse within a vector whose output changes is not counted, and the delay is then taken to the output's last crossing. The cascade bench counts the outputs of all four adders. No specification row bounds either figure.
+
+The counts below are from ``python -m chord_carry.bench CELL --corner CORNER`` on the extracted netlists of the four drawn cells at both corners, 2026-12-20 at 17:38. The benches of ``signoff run signoff/chord_carry.toml --only spec`` (2026-12-20 at 17:43) give the same counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 12
+
+   * - cell
+     - glitches, typ_1p20V_25C
+     - kit_glitches, typ_1p20V_25C
+     - glitches, slow_1p08V_125C
+     - kit_glitches, slow_1p08V_125C
+   * - cc_maj3_1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cc_xorxnor_1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cc_ha_1
+     - 1
+     - 0
+     - 1
+     - 0
+   * - cc_xor3_1
+     - 3
+     - 11
+     - 3
+     - 11
+
+The glitch of cc_ha_1 is on S in the transition from 00 to 11. nor falls one stage ahead of the rise of CO, so the second NOR2 briefly sees both of its inputs low. S reaches 0.985 V and stays above half the supply for 55 ps at typ_1p20V_25C, and 0.906 V for 91 ps at slow_1p08V_125C. The kit's sg13g2_xor2_1 holds S low in the same transition.
+
+cc_xor3_1 glitches in 010 to 001 (X dips to 0.34 V at typ_1p20V_25C), 011 to 110 and 101 to 110. Every glitch of its kit composition comes in a transition in which C switches together with A or B, because C reaches the second sg13g2_xor2_1 directly while the other input first passes through the first. The dip in 010 to 111 comes within 0.08 V of half the supply at typ_1p20V_25C and 0.05 V at slow_1p08V_125C, so that count can change with small changes of timing. The inputs of a bench come from sources that switch together and reach the cell pins within 31 ps of each other in these runs, so the counts are those of nearly simultaneous inputs. Other arrival times give other counts.
+
 Metal2 inside cells
 -------------------
 

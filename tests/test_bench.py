@@ -140,12 +140,13 @@ def test_worst_delay_in_either_order(order):
 def test_a_kit_composition_in_error_fails_the_bench():
     setup = plain({"X": "A ^ B", "Y": "!(A ^ B)"})
     delays = {(1, "X"): 100e-12, (1, "Y"): 90e-12}
-    cell = bench.Side(0, delays, {}, 10e-15, 24e-9)
-    kit = bench.Side(1, delays, {}, 10e-15, 24e-9)
+    cell = bench.Side(0, delays, {}, 10e-15, 24e-9, glitches=0)
+    kit = bench.Side(1, delays, {}, 10e-15, 24e-9, glitches=0)
     result = {}
     with pytest.raises(bench.BenchError, match="kit composition"):
         bench.figures(setup, {"cell": cell, "kit": kit}, result)
-    assert list(result) == ["transitions", "errors", "delay_ps", "skew", "energy_fj"]
+    assert list(result) == ["transitions", "errors", "glitches", "delay_ps", "skew", "energy_fj",
+                            "kit_glitches"]
     result = bench.figures(setup, {"cell": cell, "kit": cell})
     assert result["transitions"] == 12 and result["skew"] == pytest.approx(0.1)
     assert result["kit_pdp_ratio"] == pytest.approx(1)
@@ -153,17 +154,18 @@ def test_a_kit_composition_in_error_fails_the_bench():
 
 def test_a_cell_with_no_delay_gives_its_errors_and_fails():
     setup = plain({"X": "A ^ B", "Y": "!(A ^ B)"})
-    cell = bench.Side(12, {(1, "Y"): 90e-12}, {}, 10e-15, 24e-9)
-    kit = bench.Side(0, {(1, "X"): 100e-12, (1, "Y"): 90e-12}, {}, 10e-15, 24e-9)
+    cell = bench.Side(12, {(1, "Y"): 90e-12}, {}, 10e-15, 24e-9, glitches=2)
+    kit = bench.Side(0, {(1, "X"): 100e-12, (1, "Y"): 90e-12}, {}, 10e-15, 24e-9, glitches=0)
     result = {}
     with pytest.raises(bench.BenchError, match="no delay was measured on X"):
         bench.figures(setup, {"cell": cell, "kit": kit}, result)
-    assert result == {"transitions": 12, "errors": 12, "delay_ps": pytest.approx(90)}
+    assert result == {"transitions": 12, "errors": 12, "glitches": 2,
+                      "delay_ps": pytest.approx(90)}
 
 
 def test_single_output_has_no_skew():
     setup = plain({"X": "A&B | B&C | A&C"}, inputs=("A", "B", "C"))
-    side = bench.Side(0, {(1, "X"): 100e-12}, {}, 10e-15, 112e-9)
+    side = bench.Side(0, {(1, "X"): 100e-12}, {}, 10e-15, 112e-9, glitches=0)
     result = bench.figures(setup, {"cell": side, "kit": side})
     assert "skew" not in result and result["transitions"] == 56
 
@@ -252,6 +254,115 @@ def test_waveforms_that_end_early_fail():
     waves = {name: values[:kept] for name, values in waves.items()}
     with pytest.raises(bench.BenchError, match="end at"):
         bench.judge(waves, "cell", setup, vectors)
+
+
+# glitches on synthetic waveforms
+
+def pulse(start, width, low, high, ramp=10e-12):
+    """Corners of a pulse from low to high and back, width taken at the middle of the edges."""
+    return [(start - ramp / 2, low), (start + ramp / 2, high),
+            (start + width - ramp / 2, high), (start + width + ramp / 2, low)]
+
+
+def glitch_waves(setup, vectors, outputs):
+    return short_waves(setup, vectors, {pin: 50e-12 for pin in setup.inputs}, outputs)
+
+
+@pytest.mark.parametrize("share, count", [(0.501, 1), (0.499, 0)])
+def test_a_pulse_just_past_half_the_supply_is_a_glitch(share, count):
+    setup = plain({"X": "A & B", "Y": "!(A & B)"})
+    vectors = [(0, 0), (1, 0)]
+    start = sequences.starts(vectors)[1]
+    stop = sequences.length(vectors)
+    # X holds low and Y holds high, and each pulses toward the other rail
+    x = [(0.0, 0.0), *pulse(start + 200e-12, 60e-12, 0.0, share * VDD), (stop, 0.0)]
+    y = [(0.0, VDD), *pulse(start + 200e-12, 60e-12, VDD, (1 - share) * VDD), (stop, VDD)]
+    waves = glitch_waves(setup, vectors, {"X": x, "Y": y})
+    assert bench.glitches(waves, "cell", setup, vectors) == 2 * count
+    assert bench.judge(waves, "cell", setup, vectors)[0] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.501, 0.499), (0.499, 0.501)])
+def test_pulses_on_either_side_of_half_are_told_apart_in_either_order(first, second):
+    setup = plain({"X": "A & B"})
+    vectors = [(0, 0), (1, 0)]
+    start = sequences.starts(vectors)[1]
+    stop = sequences.length(vectors)
+    x = [(0.0, 0.0), *pulse(start + 200e-12, 60e-12, 0.0, first * VDD),
+         *pulse(start + 600e-12, 60e-12, 0.0, second * VDD), (stop, 0.0)]
+    waves = glitch_waves(setup, vectors, {"X": x})
+    assert bench.glitches(waves, "cell", setup, vectors) == 1
+
+
+def test_a_pulse_while_the_output_changes_is_no_glitch():
+    setup = plain({"X": "A ^ B"})
+    vectors = [(0, 0), (1, 0), (1, 1)]
+    starts = sequences.starts(vectors)
+    stop = sequences.length(vectors)
+    # X pulses up before it rises in vector 1, and falls and pulses up again in vector 2
+    x = [(0.0, 0.0), *pulse(starts[1] + 100e-12, 100e-12, 0.0, VDD),
+         (starts[1] + 395e-12, 0.0), (starts[1] + 405e-12, VDD),
+         (starts[2] + 95e-12, VDD), (starts[2] + 105e-12, 0.0),
+         *pulse(starts[2] + 400e-12, 100e-12, 0.0, VDD), (stop, 0.0)]
+    waves = glitch_waves(setup, vectors, {"X": x})
+    assert bench.glitches(waves, "cell", setup, vectors) == 0
+    errors, delays, _ = bench.judge(waves, "cell", setup, vectors)
+    assert errors == 0
+    assert delays[1, "X"] == pytest.approx(350e-12, abs=1e-15)
+    assert delays[2, "X"] == pytest.approx(450e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("cell_count, kit_count", [(2, 0), (0, 2)])
+def test_glitches_of_the_cell_and_of_the_kit_are_kept_apart(cell_count, kit_count):
+    setup = plain({"X": "A & B"})
+    vectors = [(0, 0), (1, 0)]
+    start = sequences.starts(vectors)[1]
+    stop = sequences.length(vectors)
+
+    def trace(count):
+        points = [(0.0, 0.0)]
+        for index in range(count):
+            points += pulse(start + (200 + 400 * index) * 1e-12, 60e-12, 0.0, VDD)
+        return points + [(stop, 0.0)]
+
+    waves = sampled({"c_x": trace(cell_count), "k_x": trace(kit_count)})
+    assert bench.glitches(waves, "cell", setup, vectors) == cell_count
+    assert bench.glitches(waves, "kit", setup, vectors) == kit_count
+
+    delays = {(1, "X"): 100e-12}
+    found = {"cell": bench.Side(0, delays, {}, 10e-15, 2e-9, glitches=cell_count),
+             "kit": bench.Side(0, delays, {}, 10e-15, 2e-9, glitches=kit_count)}
+    result = bench.figures(setup, found)
+    assert (result["glitches"], result["kit_glitches"]) == (cell_count, kit_count)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("absent", "no full waveform of c_x"), ("short", "no full waveform of c_x"),
+    ("early", "end at")])
+def test_glitches_on_a_missing_or_cut_waveform_fail(damage, message):
+    setup = plain({"X": "A & B"})
+    vectors = [(0, 0), (1, 0)]
+    stop = sequences.length(vectors)
+    waves = glitch_waves(setup, vectors, {"X": [(0.0, 0.0), (stop, 0.0)]})
+    if damage == "absent":
+        del waves["c_x"]
+    elif damage == "short":
+        waves["c_x"] = waves["c_x"][:-1]
+    else:
+        kept = bisect.bisect_right(waves["time"], stop - 0.5e-9)
+        waves = {name: values[:kept] for name, values in waves.items()}
+    with pytest.raises(bench.BenchError, match=message):
+        bench.glitches(waves, "cell", setup, vectors)
+
+
+@pytest.mark.parametrize("side", bench.SIDES)
+def test_a_side_without_a_glitch_count_fails_the_figures(side):
+    setup = plain({"X": "A & B"})
+    delays = {(1, "X"): 100e-12}
+    found = {name: bench.Side(0, delays, {}, 10e-15, 2e-9, glitches=None if name == side else 0)
+             for name in bench.SIDES}
+    with pytest.raises(bench.BenchError, match="no glitch count"):
+        bench.figures(setup, found)
 
 
 # waveform files
@@ -359,6 +470,73 @@ def test_rc_delay_is_rc_ln2_on_each_edge(tmp_path):
     assert bench.skew({output: side.worst(output) for output in "XY"}) == pytest.approx(1 / 6, abs=0.005)
 
 
+# full-supply pulses into glitch_rc (tau 100 ps) as (vector, start into it, width over tau ln 2,
+# direction), each crossing half the supply after the filter only when wider than tau ln 2
+GLITCH_VECTORS = [(0, 0), (1, 1), (0, 0), (1, 0), (0, 1), (1, 1)]
+GLITCH_PULSES = {
+    "cell": [(1, 200e-12, 1.1, 1), (1, 800e-12, 0.9, 1), (2, 200e-12, 1.1, 1),
+             (2, 800e-12, 1.1, 1), (4, 200e-12, 1.1, -1), (4, 800e-12, 0.9, -1)],
+    "kit": [(1, 200e-12, 0.9, 1), (2, 200e-12, 1.1, 1), (4, 200e-12, 1.1, -1)],
+}
+TAU = 10e3 * 10e-15
+
+
+def glitch_source(vectors, functions, pulses, ramp=1e-12):
+    """Points of a source that follows X with a 100 ps lag, with the pulses added, and a rise
+    in vector 3 that goes up, back down and up again."""
+    starts = sequences.starts(vectors)
+    stop = sequences.length(vectors)
+    levels = [bench.expected(functions, ["A", "B"], vector)["X"] for vector in vectors]
+    edges = []
+    for index in range(1, len(vectors)):
+        if index == 3:
+            edges += [(starts[index] + moment, level)
+                      for moment, level in ((100e-12, 1), (600e-12, 0), (1100e-12, 1))]
+        elif levels[index] != levels[index - 1]:
+            edges.append((starts[index] + 100e-12, levels[index]))
+    for index, start, width, direction in pulses:
+        assert levels[index] == levels[index - 1] == (0 if direction > 0 else 1)
+        moment = starts[index] + start
+        edges += [(moment, 1 - levels[index]), (moment + width * TAU * math.log(2), levels[index])]
+    points, level = [(0.0, levels[0] * VDD)], levels[0]
+    for moment, after in sorted(edges):
+        points += [(moment - ramp / 2, level * VDD), (moment + ramp / 2, after * VDD)]
+        level = after
+    points.append((stop, level * VDD))
+    return "pwl(" + " ".join(f"{time:.9g} {value:g}" for time, value in points) + ")"
+
+
+def test_glitches_of_pulses_through_an_rc_filter_by_construction(tmp_path):
+    setup = plain({"X": "A ^ B"})
+    vectors = GLITCH_VECTORS
+    times = sequences.starts(vectors)
+    stop = sequences.length(vectors)
+    lines = ["glitch fixture: ideal pulses through a 100 ps low-pass",
+             f".include {CASES / 'glitch_rc.spice'}"]
+    for position, pin in enumerate(setup.inputs):
+        levels = [vector[position] for vector in vectors]
+        source = bench.pwl(times, levels, VDD, edge=1e-12)
+        lines += [f"vsource_{pin.lower()} c_{pin.lower()} 0 {source}",
+                  f"vkit_{pin.lower()} k_{pin.lower()} c_{pin.lower()} 0"]
+    for side, pulses in GLITCH_PULSES.items():
+        lines += [f"v{side}_g {side[0]}_g 0 {glitch_source(vectors, setup.functions, pulses)}",
+                  f"x{side} {side[0]}_x {side[0]}_g 0 glitch_rc"]
+    lines += bench.control([], times[1], stop, bench.traces(setup))
+    ngspice.run("\n".join(lines), tmp_path)
+    waves = bench.read_waves(tmp_path / bench.WAVES, bench.traces(setup))
+
+    # the wide pulses: two in vector 2, one in vector 1 and one dip in vector 4 on the cell,
+    # one each in vectors 2 and 4 on the kit side
+    assert bench.glitches(waves, "cell", setup, vectors) == 4
+    assert bench.glitches(waves, "kit", setup, vectors) == 2
+    for side in bench.SIDES:
+        errors, delays, _ = bench.judge(waves, side, setup, vectors)
+        assert errors == 0
+        # the last rise of vector 3 starts from 0.7 % of the supply
+        assert delays[3, "X"] == pytest.approx(1100e-12 + TAU * math.log(2 * (1 - math.exp(-5))),
+                                               abs=2e-12)
+
+
 def test_bench_on_the_rc_fixture(tmp_path):
     setup = fixture("cc_rc_1")
     found = bench.simulate(setup, tmp_path)
@@ -375,6 +553,7 @@ def test_bench_on_the_rc_fixture(tmp_path):
     assert result["transitions"] == len(list(permutations(states, 2))) == 12
 
     assert result["errors"] == 0
+    assert result["glitches"] == result["kit_glitches"] == 0
     # the inverter drivers leave the delay within a few ps of the ideal step
     assert result["delay_ps"] == pytest.approx(expected_delay("X", -1) * 1e12, rel=0.02)
     assert result["skew"] == pytest.approx(1 / 6, abs=0.02)
@@ -506,7 +685,8 @@ def test_the_full_deck_is_the_same_with_both_sides_named():
 
 
 def written_record(tmp_path, setup):
-    found = {side: bench.Side(0, {(1, "X"): 1e-10}, {}, 1e-15, 2.4e-8, reference=-1e-13)
+    found = {side: bench.Side(0, {(1, "X"): 1e-10}, {}, 1e-15, 2.4e-8, reference=-1e-13,
+                              glitches=3)
              for side in bench.SIDES}
     path = tmp_path / "details.json"
     bench.record(setup, found, path)
@@ -517,6 +697,7 @@ def test_a_stored_record_of_another_corner_or_cell_fails(tmp_path):
     setup = fixture("cc_rc_1")
     path = written_record(tmp_path, setup)
     assert bench.stored_kit(path, setup)["kit"].delays == {(1, "X"): 1e-10}
+    assert bench.stored_kit(path, setup)["kit"].glitches == 3
     slow = bench.corners()["slow_1p08V_125C"]
     other = bench.Setup(**{**setup.__dict__, "corner": slow})
     with pytest.raises(bench.BenchError, match="corner"):
@@ -536,6 +717,9 @@ def test_a_stored_record_of_another_corner_or_cell_fails(tmp_path):
     ("drop reference", "garbled"),
     ("late delay", "transition 13"),
     ("reused", "holds no simulated one"),
+    ("drop glitches", "garbled"),
+    ("negative glitches", "glitch count of -1"),
+    ("fractional glitches", "glitch count of 1.5"),
 ])
 def test_a_missing_or_garbled_stored_record_fails(tmp_path, change, message):
     setup = fixture("cc_rc_1")
@@ -545,6 +729,12 @@ def test_a_missing_or_garbled_stored_record_fails(tmp_path, change, message):
         path.unlink()
     elif change == "drop reference":
         del data["kit"]["reference_charge"]
+        path.write_text(json.dumps(data))
+    elif change == "drop glitches":
+        del data["kit"]["glitches"]
+        path.write_text(json.dumps(data))
+    elif change in ("negative glitches", "fractional glitches"):
+        data["kit"]["glitches"] = -1 if change.startswith("negative") else 1.5
         path.write_text(json.dumps(data))
     elif change == "late delay":
         data["kit"]["delays_ps"][0]["transition"] = 13

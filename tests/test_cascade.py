@@ -256,6 +256,80 @@ def test_waveforms_that_end_early_fail():
         cascade.judge(waves, "cell", setup, vectors)
 
 
+# glitches on synthetic waveforms
+
+def with_pulse(waves, name, start, width, low, high):
+    """waves with a pulse from low to high and back on one trace, which sits at low either side."""
+    traces = {trace: list(zip(waves["time"], values)) for trace, values in waves.items()
+              if trace != "time"}
+    edges = [(start - 5e-12, low), (start + 5e-12, high), (start + width - 5e-12, high),
+             (start + width + 5e-12, low)]
+    kept = [point for point in traces[name] if not edges[0][0] <= point[0] <= edges[-1][0]]
+    traces[name] = sorted(kept + edges)
+    return sampled(traces)
+
+
+@pytest.mark.parametrize("share, count", [(0.501, 1), (0.499, 0)])
+def test_a_pulse_just_past_half_on_an_inner_adder_is_a_glitch(share, count):
+    setup = plain()
+    vectors = [(0, 0, 0), (1, 0, 0)]
+    start = sequences.starts(vectors)[1]
+    # adder 1's carry holds low and adder 3's sum holds high through the transition
+    waves = synthetic(setup, vectors)
+    waves = with_pulse(waves, "c1_co", start + 600e-12, 60e-12, 0.0, share * VDD)
+    waves = with_pulse(waves, "c3_s", start + 900e-12, 60e-12, VDD, (1 - share) * VDD)
+    assert cascade.glitches(waves, "cell", setup, vectors) == 2 * count
+    assert cascade.judge(waves, "cell", setup, vectors)[0] == 0
+
+
+def test_a_pulse_on_an_output_that_changes_is_no_glitch():
+    setup = plain()
+    vectors = [(0, 0, 0), (1, 1, 0)]
+    start = sequences.starts(vectors)[1]
+    # adder 4's carry rises at 450 ps, after a full pulse at 200 ps
+    waves = with_pulse(synthetic(setup, vectors), "c4_co", start + 200e-12, 100e-12, 0.0, VDD)
+    assert cascade.glitches(waves, "cell", setup, vectors) == 0
+    errors, delays, _ = cascade.judge(waves, "cell", setup, vectors)
+    assert errors == 0
+    assert list(delays.values()) == [pytest.approx(450e-12 - 50e-12, abs=1e-15)]
+
+
+def test_glitches_of_the_kit_cascade_come_from_its_own_nets():
+    setup = plain()
+    vectors = [(0, 0, 0), (1, 0, 0)]
+    start = sequences.starts(vectors)[1]
+    waves = synthetic(setup, vectors)
+    for name in list(waves):
+        if name.startswith("c"):
+            waves["k" + name[1:]] = list(waves[name])
+    waves = with_pulse(waves, "k2_s", start + 900e-12, 60e-12, VDD, 0.0)
+    assert cascade.glitches(waves, "cell", setup, vectors) == 0
+    assert cascade.glitches(waves, "kit", setup, vectors) == 1
+
+
+@pytest.mark.parametrize("damage", ["absent", "short"])
+def test_glitches_on_a_missing_or_cut_trace_fail(damage):
+    setup = plain()
+    vectors = [(0, 0, 0), (1, 1, 0)]
+    waves = synthetic(setup, vectors)
+    if damage == "absent":
+        del waves["c3_s"]
+    else:
+        waves["c3_s"] = waves["c3_s"][:-1]
+    with pytest.raises(bench.BenchError, match="no full waveform of c3_s"):
+        cascade.glitches(waves, "cell", setup, vectors)
+
+
+@pytest.mark.parametrize("side", bench.SIDES)
+def test_a_cascade_without_a_glitch_count_fails(side):
+    moved = {1: {"A": 0.0}}
+    found = {name: cascade.Side(0, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9, 20e-15,
+                                glitches=None if name == side else 0)
+             for name in bench.SIDES}
+    with pytest.raises(bench.BenchError, match="no glitch count"):
+        cascade.figures(plain(), found)
+
+
 # figures
 
 @pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
@@ -263,10 +337,12 @@ def test_worst_delay_over_transitions_in_either_order(order):
     values = {1: (300e-12, "CO"), 2: (650e-12, "S"), 3: (500e-12, "CO")}
     delays = {(index, values[index][1]): values[index][0] for index in order}
     moved = {index: {"A": 0.0} for index in order}
-    cell = cascade.Side(0, delays, moved, 50e-15, 6e-9, 20e-15)
-    kit = cascade.Side(0, {(1, "CO"): 500e-12, (2, "S"): 200e-12}, moved, 100e-15, 6e-9, 40e-15)
+    cell = cascade.Side(0, delays, moved, 50e-15, 6e-9, 20e-15, glitches=1)
+    kit = cascade.Side(0, {(1, "CO"): 500e-12, (2, "S"): 200e-12}, moved, 100e-15, 6e-9, 40e-15,
+                       glitches=4)
     result = cascade.figures(plain(), {"cell": cell, "kit": kit})
     assert result["transitions"] == 3
+    assert (result["glitches"], result["kit_glitches"]) == (1, 4)
     assert result["delay_ps"] == pytest.approx(650)
     # 3 x 20 fJ over 6 ns is 10 uW, and 10 uW over 650 ps is 6.5 fJ
     assert result["power_first_uw"] == pytest.approx(10)
@@ -278,26 +354,27 @@ def test_worst_delay_over_transitions_in_either_order(order):
 
 def test_a_kit_cascade_in_error_fails_after_the_cell_figures():
     moved = {1: {"A": 0.0}}
-    cell = cascade.Side(2, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9, 20e-15)
-    kit = cascade.Side(1, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9, 20e-15)
+    cell = cascade.Side(2, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9, 20e-15, glitches=0)
+    kit = cascade.Side(1, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9, 20e-15, glitches=0)
     result = {}
     with pytest.raises(bench.BenchError, match="kit cascade"):
         cascade.figures(plain(), {"cell": cell, "kit": kit}, result)
-    assert list(result) == ["transitions", "errors", "delay_ps", "energy_fj", "power_first_uw",
-                            "pdp_first_fj"]
+    assert list(result) == ["transitions", "errors", "glitches", "delay_ps", "energy_fj",
+                            "power_first_uw", "pdp_first_fj", "kit_glitches"]
     assert result["errors"] == 2
 
 
 def test_a_cascade_with_no_delay_fails():
     moved = {1: {"A": 0.0}}
-    cell = cascade.Side(1, {}, moved, 50e-15, 2e-9, 20e-15)
+    cell = cascade.Side(1, {}, moved, 50e-15, 2e-9, 20e-15, glitches=0)
     with pytest.raises(bench.BenchError, match="no delay was measured"):
         cascade.figures(plain(), {"cell": cell, "kit": cell})
 
 
 def test_every_figure_is_printed_in_order(capsys):
     moved = {1: {"A": 0.0}, 2: {"A": 0.0}}
-    cell = cascade.Side(0, {(1, "CO"): 300e-12, (2, "S"): 400e-12}, moved, 50e-15, 4e-9, 20e-15)
+    cell = cascade.Side(0, {(1, "CO"): 300e-12, (2, "S"): 400e-12}, moved, 50e-15, 4e-9, 20e-15,
+                        glitches=0)
     result = cascade.figures(plain(), {"cell": cell, "kit": cell})
     bench.show(result, cascade.FIGURES)
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
@@ -307,7 +384,7 @@ def test_every_figure_is_printed_in_order(capsys):
 @pytest.mark.parametrize("first", [None, 0.0, -1e-18])
 def test_a_first_adder_without_positive_energy_fails(first):
     moved = {1: {"A": 0.0}}
-    cell = cascade.Side(0, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9, first)
+    cell = cascade.Side(0, {(1, "CO"): 300e-12}, moved, 50e-15, 2e-9, first, glitches=0)
     with pytest.raises(bench.BenchError, match="first adder's energy"):
         cascade.figures(plain(), {"cell": cell, "kit": cell})
 
@@ -389,6 +466,8 @@ def test_ripple_delay_and_energy_of_the_rc_adder_by_hand(tmp_path):
     cell = found["cell"]
 
     assert cell.errors == found["kit"].errors == 0
+    # each output moves once at most per transition, through one switched RC
+    assert cell.glitches == found["kit"].glitches == 0
     assert sorted(cell.delays) == [(1, "CO"), (2, "S"), (4, "CO"), (5, "S")]
     for (index, output), value in cell.delays.items():
         edge = 1 if output == "CO" else -1
