@@ -1121,7 +1121,9 @@ The counts below are from ``python -m chord_carry.bench CELL --corner CORNER`` o
 
 The glitch of cc_ha_1 is on S in the transition from 00 to 11. nor falls one stage ahead of the rise of CO, so the second NOR2 briefly sees both of its inputs low. S reaches 0.985 V and stays above half the supply for 55 ps at typ_1p20V_25C, and 0.906 V for 91 ps at slow_1p08V_125C. The kit's sg13g2_xor2_1 holds S low in the same transition.
 
-cc_xor3_1 glitches in 010 to 001 (X dips to 0.34 V at typ_1p20V_25C), 011 to 110 and 101 to 110. Every glitch of its kit composition comes in a transition in which C switches together with A or B, because C reaches the second sg13g2_xor2_1 directly while the other input first passes through the first. The dip in 010 to 111 comes within 0.08 V of half the supply at typ_1p20V_25C and 0.05 V at slow_1p08V_125C, so that count can change with small changes of timing. The inputs of a bench come from sources that switch together and reach the cell pins within 31 ps of each other in these runs, so the counts are those of nearly simultaneous inputs. Other arrival times give other counts.
+cc_xor3_1 glitches in the transitions 010 to 001 (X dips to 0.34 V at typ_1p20V_25C), 011 to 110 and 101 to 110. Every glitch of its kit composition comes in a transition in which C switches together with A or B, because C reaches the second sg13g2_xor2_1 directly while the other input first passes through the first. The kit composition's dip in 010 to 111 comes within 0.08 V of half the supply at typ_1p20V_25C and 0.05 V at slow_1p08V_125C, so that count can change with small changes of timing. The inputs of a bench come from sources that switch together and reach the cell pins within 31 ps of each other in these runs, so the counts are those of nearly simultaneous inputs. Other arrival times give other counts.
+
+The cascade bench on the schematic of cc_fa_1 (``python -m chord_carry.cascade cc_fa_1 --netlist cells/cc_fa_1.spice --corner typ_1p20V_25C``, 2026-12-20 at 17:44) counts 4 glitches over the four cell adders and 18 over the four kit compositions in its 56 transitions.
 
 Metal2 inside cells
 -------------------
