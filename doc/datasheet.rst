@@ -1202,6 +1202,8 @@ Timing and power views
 
 The Liberty files lib/chord_carry_typ_1p20V_25C.lib and lib/chord_carry_slow_1p08V_125C.lib are written by ``python -m chord_carry.liberty`` from the results of ``python -m chord_carry.characterise``, which simulates the netlists of ``signoff extract`` (with wire resistance) in ngspice with the kit's models (cornerMOSlv.lib, mos_tt or mos_ss). Each ngspice run uses one thread and its own folder under build/characterise, and the runs are spread over the cores that the process may use. Units, thresholds and the input ramp follow the kit's Liberty: ns, pF, pJ and pW, delays at 50 %, slews from 20 % to 80 % with slew_derate_from_library 1, and a straight input ramp from an ideal source.
 
+The Liberty files cover 25 C to 125 C. Below 25 C the slow Liberty does not bound cc_xorxnor_1 and cc_xor3_1, which are slower at ss, 1.08 V and -40 C than at slow_1p08V_125C.
+
 Every table is 5 x 5. Its points are the first, third, fourth, sixth and seventh entries of the kit's 7-point index for drive 1 (read from sg13g2_inv_1), input transitions of 0.0186, 0.174, 0.3294, 1.263 and 2.5074 ns and loads of 0.001, 0.039, 0.0648, 0.18 and 0.3 pF. One ngspice process runs all 25 points of a timing group, each point as one transient in which the input rises and then falls, so both output edges come from it. Before each edge the output must settle within 10 % of its rail, or the run stops with the cell, arc, corner and point named.
 
 The timing groups come from the library's functions. Where an output depends on an input with either sense (an XOR), the arc is split by the parity of the side inputs into a positive-unate and a negative-unate group, each with its ``when`` (for cc_xorxnor_1, A to X with ``!B`` and with ``B``). Each group holds the slowest side state that its condition allows. Where a group allows more than one state, every state is simulated at the table centre and at the four table corners, the slowest at the centre is taken for each output edge, and a state that is slower at a corner by more than 1 % and 0.5 ps splits the group into one group a state. The groups of cc_xorxnor_1 each allow one state. In cc_maj3_1 every arc allows two. For inputs A and B the rise of X is slowest with the other two inputs at 10 (B = 1, C = 0 for input A) and the fall with them at 01. The group of input C is split into A&!B and !A&B at both corners, so each Liberty has 4 groups for the cell (characterisation of 2026-12-20 at 09:59, after the sizing loop; at the widths before it the split was at slow_1p08V_125C only).
@@ -1219,7 +1221,7 @@ The timing groups come from the library's functions. Where an output depends on 
    * - leakage
      - VDD current at the operating point, in every input state, and their mean as cell_leakage_power
 
-Energy drawn through an input from its driver is not in the Liberty energy, which counts only the cell's own supply. It is on the pending list (library:miss:review2_liberty_static_input_energy) and is counted by the benches. In the same way the Liberty leakage of cc_xorxnor_1 counts VDD alone, and signoff reports 285.7 pW from all sources at A = B = 1 against the 129.0 pW of VDD.
+Delays are taken with every static input held by an ideal source. With an sg13g2_inv_1 on the static input, B falling to Y of cc_xorxnor_1 with A = 1 and B falling to X of cc_xor3_1 with A = 1 and C = 0 fail the 5 % allowance at both corners (library:miss:review2_static_input_driver). Energy drawn through an input from its driver is not in the Liberty energy, which counts only the cell's own supply. It is on the pending list (library:miss:review2_liberty_static_input_energy) and is counted by the benches. In the same way the Liberty leakage of cc_xorxnor_1 counts VDD alone, and signoff reports 285.7 pW from all sources at A = B = 1 against the 129.0 pW of VDD.
 
 The Verilog models in verilog/ are built of gate primitives from each output's function, with ``specify`` paths read from the typical Liberty at 0.3294 ns input transition and 0.0648 pF, the table centre. A group with a ``when`` becomes a conditional path.
 
