@@ -1,10 +1,13 @@
 import json
 import re
+from itertools import product
 
 import pytest
 
-from chord_carry import liberty
+from chord_carry import ROOT, liberty
+from chord_carry.arcs import evaluate
 from chord_carry.liberty import LibertyError
+from chord_carry.pathsim import read_liberty
 
 SLEWS = [1.86e-11, 1.74e-10, 3.294e-10, 1.263e-09, 2.5074e-09]
 LOADS = [1e-15, 3.9e-14, 6.48e-14, 1.8e-13, 3e-13]
@@ -109,3 +112,68 @@ def test_functions_and_conditions():
     assert liberty.sdf_condition("!B") == "(B == 1'b0)"
     assert liberty.sdf_condition("A&!C") == "(A == 1'b1 && C == 1'b0)"
     assert liberty.sdf_condition("(!B&!C) | (B&C)") == ""
+
+
+# committed views
+
+def verilog_condition(text, levels):
+    if not re.fullmatch(r"[A-Za-z0-9_ ()=&|'!]+", text) or re.search(r"!(?![A-Za-z_])", text):
+        raise AssertionError(f"sdf_cond {text!r} holds more than ==, &&, ||, !pin and 1'b0 or 1'b1")
+    python = re.sub(r"1'b([01])", r"\1", text).replace("&&", " and ").replace("||", " or ")
+    python = re.sub(r"!([A-Za-z_][A-Za-z0-9_]*)", r"(1 - \1)", python)
+    return int(bool(eval(python, {"__builtins__": {}}, dict(levels))))
+
+
+def liberty_condition(text, levels):
+    return evaluate(text, levels)
+
+
+def conditions(path):
+    found = []
+    for cell in read_liberty(path).children("cell"):
+        inputs = [pin.args[0] for pin in cell.children("pin")
+                  if pin.attributes.get("direction") == "input"]
+        for pin in cell.children("pin"):
+            for timing in pin.children("timing"):
+                found.append((cell.args[0], pin.args[0], timing.attributes["related_pin"],
+                              inputs, timing.attributes.get("when", ""),
+                              timing.attributes.get("sdf_cond")))
+    return found
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss library:miss:liberty_sdf_cond")
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_committed_sdf_conditions_match_their_when(corner):
+    wrong = []
+    for cell, output, pin, inputs, when, sdf in conditions(ROOT / "lib" / f"chord_carry_{corner}.lib"):
+        if not when:
+            if sdf is not None:
+                wrong.append(f"{cell} {pin} to {output}: sdf_cond {sdf!r} without a when")
+            continue
+        if sdf is None:
+            wrong.append(f"{cell} {pin} to {output}: no sdf_cond for when {when!r}")
+            continue
+        for levels in product((0, 1), repeat=len(inputs)):
+            state = dict(zip(inputs, levels))
+            if liberty_condition(when, state) != verilog_condition(sdf, state):
+                wrong.append(f"{cell} {pin} to {output}: when {when!r} and sdf_cond {sdf!r} "
+                             f"differ at {state}")
+                break
+    assert not wrong, "\n".join(wrong)
+
+
+@pytest.mark.parametrize("sdf, state, value", [
+    ("(A == 1'b1 && B == 1'b0)", {"A": 1, "B": 0}, 1),
+    ("(A == 1'b1 && B == 1'b0)", {"A": 0, "B": 0}, 0),
+    ("(A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)", {"A": 1, "B": 1}, 1),
+    ("(A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)", {"A": 1, "B": 0}, 0),
+    ("((A == 1'b1 && B) == 1'b0)", {"A": 1, "B": 0}, 1),
+    ("((!A == 1'b1 && B) == 1'b0)", {"A": 0, "B": 1}, 0),
+])
+def test_sdf_reading(sdf, state, value):
+    assert verilog_condition(sdf, state) == value
+
+
+def test_garbled_sdf_fails():
+    with pytest.raises(AssertionError, match="holds more than"):
+        verilog_condition("A === 1'b1; B", {"A": 1, "B": 0})
