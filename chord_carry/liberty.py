@@ -39,16 +39,25 @@ def function(expression):
 
 
 def sdf_condition(when):
-    """The SDF form of a single-state condition such as !B or A&!C."""
+    """The SDF form of a condition of side states such as !B, (A&!C) or (!A&!B) | (A&B)."""
     if not when:
         return ""
-    if "|" in when:
-        return ""
-    terms = []
-    for literal in when.split("&"):
-        pin = literal.lstrip("!")
-        terms.append(f"{pin} == 1'b{0 if literal.startswith('!') else 1}")
-    return "(" + " && ".join(terms) + ")"
+    products = []
+    for product in when.split("|"):
+        product = product.strip()
+        if product.startswith("(") and product.endswith(")"):
+            product = product[1:-1]
+        terms = []
+        for literal in product.split("&"):
+            literal = literal.strip()
+            pin = literal.lstrip("!")
+            if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", pin) or literal.count("!") > 1:
+                raise LibertyError(f"condition {when!r} is not a sum of products of pins")
+            terms.append(f"{pin} == 1'b{0 if literal.startswith('!') else 1}")
+        products.append(" && ".join(terms))
+    if len(products) == 1:
+        return f"({products[0]})"
+    return " || ".join(f"({product})" for product in products)
 
 
 def cell_area(name, lef=LEF):

@@ -111,7 +111,15 @@ def test_functions_and_conditions():
         liberty.function("A + B")
     assert liberty.sdf_condition("!B") == "(B == 1'b0)"
     assert liberty.sdf_condition("A&!C") == "(A == 1'b1 && C == 1'b0)"
-    assert liberty.sdf_condition("(!B&!C) | (B&C)") == ""
+    assert liberty.sdf_condition("(A&!B)") == "(A == 1'b1 && B == 1'b0)"
+    assert liberty.sdf_condition("(!B&!C) | (B&C)") == \
+        "(B == 1'b0 && C == 1'b0) || (B == 1'b1 && C == 1'b1)"
+
+
+@pytest.mark.parametrize("when", ["A+B", "!!A", "(A&)", "A&B)|"])
+def test_garbled_condition_fails(when):
+    with pytest.raises(LibertyError, match="not a sum of products"):
+        liberty.sdf_condition(when)
 
 
 # committed views
@@ -141,7 +149,6 @@ def conditions(path):
     return found
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss library:miss:liberty_sdf_cond")
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
 def test_committed_sdf_conditions_match_their_when(corner):
     wrong = []
