@@ -18,8 +18,11 @@ STEP = 1e-12
 # the output must end this close to its rail, as a share of the supply
 END_MARGIN = 0.001
 
-# the largest time step may be at most this share of the output's slew
+# the largest time step may be at most this share of the output's slew; a fitted run takes
+# four fifths of it, this many times at most
 STEP_SHARE = 1 / 20
+STEP_RERUN = 0.8
+FITS = 3
 
 # a table point is looked up by its index value, to this share
 INDEX_MATCH = 1e-6
@@ -32,6 +35,12 @@ KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "slew",
 
 class SettledError(Exception):
     pass
+
+
+class CoarseStep(SettledError):
+    def __init__(self, message, slew):
+        super().__init__(message)
+        self.slew = slew
 
 
 @dataclass(frozen=True)
@@ -77,7 +86,11 @@ def output_rises(cell, edge, data=None):
 
 # deck
 
-def deck(edge, rising_output, ports, netlist, corner, step=STEP, after=AFTER):
+def kit_header(corner):
+    return [f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}"]
+
+
+def deck(edge, rising_output, ports, netlist, corner, step=STEP, after=AFTER, header=None):
     node = {port: "0" if port == "VSS" else port.lower() for port in ports}
     vdd = corner.vdd
     ramp = edge.slew / SLEW_SPAN
@@ -85,9 +98,8 @@ def deck(edge, rising_output, ports, netlist, corner, step=STEP, after=AFTER):
     stop = LEAD + ramp + after
     lines = [f"{edge.cell} {edge.pin} {'rise' if edge.rising else 'fall'} to {edge.output} "
              f"at {corner.name}",
-             f".lib cornerMOSlv.lib mos_{corner.process}",
+             *(header or kit_header(corner)),
              f".include {Path(netlist).resolve()}",
-             f".temp {corner.temp:g}",
              "",
              f"vvdd vdd 0 {vdd:g}"]
     for other, level in edge.side:
@@ -128,8 +140,8 @@ def figures(values, edge, rising_output, vdd, stop, step, where):
         raise SettledError(f"{where}: the delay is not positive")
     slew = abs(values["high_at"] - values["low_at"])
     if step > STEP_SHARE * slew:
-        raise SettledError(f"{where}: a largest step of {step * 1e12:.3g} ps is coarse for a slew "
-                           f"of {slew * 1e12:.3g} ps")
+        raise CoarseStep(f"{where}: a largest step of {step * 1e12:.3g} ps is coarse for a slew "
+                         f"of {slew * 1e12:.3g} ps", slew)
 
     # supply energy less leakage, and on a rise the charge that the load took
     energy = -values["charge"] * vdd + values["static"] * vdd * stop
@@ -145,16 +157,25 @@ def check_rail(level, high, vdd, where):
                            f"{END_MARGIN:.1%} of {rail:g} V")
 
 
-def simulate(edge, netlist, corner, folder, step=STEP, after=AFTER, data=None):
+def simulate(edge, netlist, corner, folder, step=STEP, after=AFTER, data=None, header=None,
+             fit=False):
+    """One edge's figures; with fit, a step coarse for the slew is cut to fit it and run again."""
     entry = library.cell(edge.cell, data)
     rising_output = output_rises(edge.cell, edge, data)
-    text, stop = deck(edge, rising_output, entry["ports"], netlist, corner, step, after)
     where = f"{edge.cell} {edge.pin} to {edge.output} at {corner.name}"
-    try:
-        values = ngspice.run(text, folder)
-    except ngspice.NgspiceError as error:
-        raise SettledError(f"{where}: {error}") from None
-    return figures(values, edge, rising_output, corner.vdd, stop, step, where)
+    for _ in range(FITS if fit else 1):
+        text, stop = deck(edge, rising_output, entry["ports"], netlist, corner, step, after, header)
+        try:
+            values = ngspice.run(text, folder)
+        except ngspice.NgspiceError as error:
+            raise SettledError(f"{where}: {error}") from None
+        try:
+            return figures(values, edge, rising_output, corner.vdd, stop, step, where)
+        except CoarseStep as error:
+            if not fit:
+                raise
+            step = STEP_RERUN * STEP_SHARE * error.slew
+    raise SettledError(f"{where}: the step did not fit the slew in {FITS} runs")
 
 
 # Liberty

@@ -188,3 +188,11 @@ def test_xor3_light_load_slew_with_a_converged_step(tmp_path):
                                   "fall_transition", 2.5074, 0.001) * 1e-9
     assert abs(finer["slew"] - table) <= 2e-12, \
         f"{finer['slew'] * 1e12:.2f} ps against {table * 1e12:.2f}"
+
+
+def test_fitted_step_cuts_a_coarse_step(tmp_path):
+    # 7 ps is coarse for the 139 ps slew, and the rerun takes 0.8 x 139 / 20 = 5.5 ps
+    found = settled.simulate(switch_edge(True), CASES / "cc_switch_1.spice", TYPICAL, tmp_path,
+                             step=7e-12, after=2e-9, data=SWITCH, fit=True)
+    assert found["slew"] == pytest.approx(100e-12 * math.log(4), rel=0.02)
+    assert "tran 5.5" in (tmp_path / "deck.cir").read_text()

@@ -42,7 +42,7 @@ Both commands create their Python environments on first use: `.venv` for the pac
 | `make shuttle-drc` | the kit's filler on a copy of the routed GDS, kept to the die, then the kit's DRC deck with its extra rules, density and antenna (`python -m chord_carry.shuttle`); a marker fails it unless signoff/pending holds library:drc:shuttle |
 | `make clean` | removes build/ |
 
-The transitions benches run under `signoff run`, once a corner, as `python -m chord_carry.bench CELL`. By hand, `python -m chord_carry.bench cc_maj3_1 --corner typ_1p20V_25C` runs one on build/extracted and writes its decks and a details.json of every transition into build/bench/CELL/CORNER. `python -m chord_carry.tree CELL` runs the twelve-adder tree bench of Section IV-A of the review with the same options. `python -m chord_carry.cascade CELL` runs the cascade bench of an adder, four cells in a ripple beside four kit compositions, with the first adder taken through all 56 transitions. It prints the energy of the four adders and, from the first adder's own supply and drivers, power_first_uw and pdp_first_fj, and takes the same options; `--netlist cells/cc_fa_1.spice` runs it on a schematic. The transitions and cascade benches also print glitches and kit_glitches, the output pulses past half the supply in vectors whose settled output does not change (doc/datasheet.rst, Glitches).
+The transitions benches run under `signoff run`, once a corner, as `python -m chord_carry.bench CELL`. By hand, `python -m chord_carry.bench cc_maj3_1 --corner typ_1p20V_25C` runs one on build/extracted and writes its decks and a details.json of every transition into build/bench/CELL/CORNER. `python -m chord_carry.tree CELL` runs the twelve-adder tree bench of Section IV-A of the review with the same options. `python -m chord_carry.cascade CELL` runs the cascade bench of an adder, four cells in a ripple beside four kit compositions, with the first adder taken through all 56 transitions. It prints the energy of the four adders and, from the first adder's own supply and drivers, power_first_uw and pdp_first_fj, and takes the same options; `--netlist cells/cc_fa_1.spice` runs it on a schematic. `python -m chord_carry.sideload cc_ha_1 S CO` re-simulates every S arc from a settled start with CO loaded at its min_capacitance, at the largest CO load in the multiplier block and at its max_capacitance, and prints the worst distance from the Liberty arc as a share of 5 % or 2 ps (misfit), which the ha_1_co_load bench holds to 1. The transitions and cascade benches also print glitches and kit_glitches, the output pulses past half the supply in vectors whose settled output does not change (doc/datasheet.rst, Glitches).
 
 Only the last line `SIGNOFF PASS` of `signoff run` counts as signed off. `SIGNOFF OPEN` means that every failure is on signoff/pending, the list of what is not met yet.
 
