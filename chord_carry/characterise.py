@@ -27,10 +27,27 @@ LEAD = 50e-12
 SLEW_SPAN = 0.6
 SETTLE = 0.5e-9
 SETTLE_OHMS = 20e3
-RAIL_MARGIN = 0.1
 CAPACITANCE_SLEW = 0.1e-9
 CAPACITANCE_LOAD = 1e-15
 
+# an edge starts only once the output is this close to its rail, as a share of the supply
+RAIL_MARGIN = 0.005
+
+# the largest time step is at most a tenth of the output's measured slews, which moves a
+# 21 ps slew by 0.08 ps; a rerun takes a fifth less, so that the slews' own small change does
+# not call for another
+STEP_CAP = 10e-12
+STEP_FLOOR = 0.1e-12
+STEP_SHARE = 1 / 10
+STEP_RERUN = 0.8
+
+# an exponential tail takes 3.3 slews (20 to 80 %) from half the swing to within 0.5 % of
+# the rail; a rerun's windows give it 4
+TAIL_SLEWS = 4
+
+# a point whose output has not settled reruns with longer windows, and one whose step is
+# coarse for its slews with the step it needs, this many times at most
+RERUNS = 4
 # a side state slower at a table corner by less than this keeps the table whole
 SPLIT_MARGIN = 0.01
 SPLIT_FLOOR = 0.5e-12
@@ -38,8 +55,8 @@ SPLIT_FLOOR = 0.5e-12
 OUT = ROOT / "build" / "characterise"
 
 # what each point of a timing deck prints, suffixed with the point's index
-POINT_FIGURES = ("delay1", "delay2", "slew1", "slew2", "charge1", "charge2", "level1", "level2",
-                 "static")
+POINT_FIGURES = ("delay1", "delay2", "slew1", "slew2", "charge1", "charge2", "level0", "level1",
+                 "level2", "static")
 
 
 class CharacteriseError(Exception):
@@ -56,6 +73,13 @@ class Group:
     when: str = ""
 
 
+@dataclass(frozen=True)
+class Setting:
+    """How one point is simulated: its settling windows as a multiple of settle(), and its step."""
+    windows: float
+    step: float
+
+
 @dataclass
 class Run:
     cell: str
@@ -65,6 +89,7 @@ class Run:
     points: list
     folder: Path
     figures: list = field(default_factory=list)
+    settings: list = field(default_factory=list)
 
 
 def condition(side):
@@ -96,25 +121,30 @@ def ramp(slew):
     return slew / SLEW_SPAN
 
 
-def settle(load):
-    return SETTLE + SETTLE_OHMS * load
+def settle(load, windows=1.0):
+    return (SETTLE + SETTLE_OHMS * load) * windows
 
 
-def times(point):
-    """Input rise start, output settled high, input fall start, stop."""
-    span = ramp(point.slew) + settle(point.load)
+def times(point, windows=1.0):
+    """Input rise start, output settled after the first edge, input fall start, stop."""
+    span = ramp(point.slew) + settle(point.load, windows)
     return LEAD, LEAD + span, LEAD + span, LEAD + 2 * span + LEAD
 
 
 def step(point):
-    """Largest time step: a twentieth of the slower of the input ramp and the output's."""
-    return min(10e-12, max(1e-12, (ramp(point.slew) + SETTLE_OHMS * point.load) / 20))
+    """First largest time step, from the input ramp and an RC estimate of the output edge."""
+    edge = SETTLE_OHMS * point.load
+    return min(STEP_CAP, max(1e-12, min((ramp(point.slew) + edge) / 20, STEP_SHARE * edge)))
 
 
-def pulse(point, vdd):
-    span = ramp(point.slew) + settle(point.load)
+def first_setting(point):
+    return Setting(1.0, step(point))
+
+
+def pulse(point, vdd, windows=1.0):
+    span = ramp(point.slew) + settle(point.load, windows)
     return (f"0 {vdd:g} {LEAD:.6g} {ramp(point.slew):.6g} {ramp(point.slew):.6g} "
-            f"{settle(point.load):.6g} {4 * span:.6g}")
+            f"{settle(point.load, windows):.6g} {4 * span:.6g}")
 
 
 def nodes(ports):
@@ -130,8 +160,9 @@ def header(cell, netlist, corner, title):
             f"vvdd vdd 0 {corner.vdd:g}"]
 
 
-def timing_deck(cell, ports, netlist, corner, group, side, points):
+def timing_deck(cell, ports, netlist, corner, group, side, points, settings=None):
     """Every point of one group and side state: the input rises, then falls."""
+    settings = settings or [first_setting(point) for point in points]
     node = nodes(ports)
     pin, output = node[group.input], node[group.output]
     vdd = corner.vdd
@@ -146,13 +177,13 @@ def timing_deck(cell, ports, netlist, corner, group, side, points):
               f"cload {output} 0 {points[0].load:.6g}",
               "",
               ".control"]
-    for index, point in enumerate(points):
-        start, high_at, _, stop = times(point)
+    for index, (point, setting) in enumerate(zip(points, settings)):
+        start, high_at, _, stop = times(point, setting.windows)
         names = [f"{kind}_{index}" for kind in POINT_FIGURES]
         lines += [
-            f"alter @vin[pulse] = [ {pulse(point, vdd)} ]",
+            f"alter @vin[pulse] = [ {pulse(point, vdd, setting.windows)} ]",
             f"alter cload = {point.load:.6g}",
-            f"tran {step(point):.6g} {stop:.6g}",
+            f"tran {setting.step:.6g} {stop:.6g}",
             f"meas tran delay1_{index} trig v({pin}) val={vdd / 2:g} rise=1 "
             f"targ v({output}) val={vdd / 2:g} {first}=1",
             f"meas tran delay2_{index} trig v({pin}) val={vdd / 2:g} fall=1 "
@@ -161,6 +192,7 @@ def timing_deck(cell, ports, netlist, corner, group, side, points):
             slew_measure(f"slew2_{index}", output, vdd, second),
             f"meas tran charge1_{index} integ i(vvdd) from={start / 2:.6g} to={high_at:.6g}",
             f"meas tran charge2_{index} integ i(vvdd) from={high_at:.6g} to={stop - LEAD / 2:.6g}",
+            f"meas tran level0_{index} find v({output}) at={start / 2:.6g}",
             f"meas tran level1_{index} find v({output}) at={high_at:.6g}",
             f"meas tran level2_{index} find v({output}) at={stop - LEAD / 2:.6g}",
             f"meas tran static_{index} find i(vvdd) at={start / 2:.6g}",
@@ -177,34 +209,64 @@ def slew_measure(name, output, vdd, edge):
     return f"meas tran {name} trig v({output}) val={high:g} fall=1 targ v({output}) val={low:g} fall=1"
 
 
-def read_points(figures, group, point_list, vdd, where):
-    """Delay, slew and internal energy of both output edges at each point (s, s, J)."""
-    found = []
-    for index, point in enumerate(point_list):
-        try:
-            values = {name: figures[f"{name}_{index}"] for name in POINT_FIGURES}
-        except KeyError as error:
-            raise CharacteriseError(f"{where} point {index}: no {error.args[0]}") from None
-        for name, value in values.items():
-            if not math.isfinite(value):
-                raise CharacteriseError(f"{where} point {index}: {name} is {value}")
-        high, low = (values["level1"], values["level2"]) if group.positive else \
-            (values["level2"], values["level1"])
-        if high < (1 - RAIL_MARGIN) * vdd or low > RAIL_MARGIN * vdd:
-            raise CharacteriseError(f"{where} point {index}: the output did not settle "
-                                    f"({high:.4g} V high, {low:.4g} V low)")
-        for name in ("delay1", "delay2", "slew1", "slew2"):
-            if values[name] <= 0:
-                raise CharacteriseError(f"{where} point {index}: {name} is not positive")
+def point_values(figures, index, where):
+    try:
+        values = {name: figures[f"{name}_{index}"] for name in POINT_FIGURES}
+    except KeyError as error:
+        raise CharacteriseError(f"{where} point {index}: no {error.args[0]}") from None
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{where} point {index}: {name} is {value}")
+    for name in ("delay1", "delay2", "slew1", "slew2"):
+        if values[name] <= 0:
+            raise CharacteriseError(f"{where} point {index}: {name} is not positive")
+    return values
 
-        # energy from the supply, less leakage and the load's charge
-        start, high_at, _, stop = times(point)
+
+def unsettled(values, group, vdd):
+    """The levels of an output that is not at its rail before each edge and at the end, or None."""
+    first, after_first, after_second = values["level0"], values["level1"], values["level2"]
+    high, low = (after_first, after_second) if group.positive else (after_second, after_first)
+    before = first if group.positive else vdd - first
+    if high < (1 - RAIL_MARGIN) * vdd or low > RAIL_MARGIN * vdd or before > RAIL_MARGIN * vdd:
+        return first, high, low
+    return None
+
+
+def revised(values, group, setting, point, vdd):
+    """The setting a point must be simulated again with, or None where its figures stand."""
+    if unsettled(values, group, vdd):
+        tail = max(values["delay1"], values["delay2"]) + \
+            TAIL_SLEWS * max(values["slew1"], values["slew2"])
+        return Setting(max(2 * setting.windows, tail / settle(point.load)), setting.step)
+    needed = max(STEP_FLOOR, STEP_SHARE * min(values["slew1"], values["slew2"]))
+    if setting.step > needed:
+        return Setting(setting.windows, max(STEP_FLOOR, needed * STEP_RERUN))
+    return None
+
+
+def read_points(figures, group, point_list, vdd, where, settings=None):
+    """Delay, slew and internal energy of both output edges at each point (s, s, J)."""
+    settings = settings or [first_setting(point) for point in point_list]
+    found = []
+    for index, (point, setting) in enumerate(zip(point_list, settings)):
+        values = point_values(figures, index, where)
+        levels = unsettled(values, group, vdd)
+        if levels:
+            raise CharacteriseError(f"{where} point {index}: the output did not settle "
+                                    f"(%.4g V before the first edge, %.4g V high, %.4g V low)"
+                                    % levels)
+
+        # energy from the supply, less leakage and the charge that the load took on its rise
+        start, high_at, _, stop = times(point, setting.windows)
         leakage = -values["static"] * vdd
         windows = (high_at - start / 2, stop - LEAD / 2 - high_at)
         energies = [-values[f"charge{edge}"] * vdd - leakage * length
                     for edge, length in zip((1, 2), windows)]
-        rising = 0 if group.positive else 1
-        energies[rising] -= point.load * vdd * vdd
+        if group.positive:
+            energies[0] -= point.load * vdd * (values["level1"] - values["level0"])
+        else:
+            energies[1] -= point.load * vdd * (values["level2"] - values["level1"])
 
         first, second = ("rise", "fall") if group.positive else ("fall", "rise")
         found.append({
@@ -295,16 +357,39 @@ def choose(group, centre, corner_results):
 # runs
 
 def simulate(run, ports, netlist):
-    deck = timing_deck(run.cell, ports, netlist, run.corner, run.group, run.side, run.points)
-    expect = [f"{name}_{index}" for index in range(len(run.points))
-              for name in POINT_FIGURES]
+    """A run's points, each simulated again until its output settles and its step fits."""
     where = (f"{run.cell} {run.group.input} to {run.group.output} with {side_text(run.side)} "
              f"at {run.corner.name}")
-    try:
-        figures = ngspice.run(deck, run.folder, expect)
-    except ngspice.NgspiceError as error:
-        raise CharacteriseError(f"{where}: {error}") from None
-    run.figures = read_points(figures, run.group, run.points, run.corner.vdd, where)
+    settings = [first_setting(point) for point in run.points]
+    accepted = {}
+    waiting = list(range(len(run.points)))
+    for rerun in range(RERUNS + 1):
+        points = [run.points[index] for index in waiting]
+        deck = timing_deck(run.cell, ports, netlist, run.corner, run.group, run.side, points,
+                           [settings[index] for index in waiting])
+        expect = [f"{name}_{place}" for place in range(len(points)) for name in POINT_FIGURES]
+        try:
+            figures = ngspice.run(deck, run.folder / f"pass{rerun}", expect)
+        except ngspice.NgspiceError as error:
+            raise CharacteriseError(f"{where}: {error}") from None
+        still = []
+        for place, index in enumerate(waiting):
+            values = point_values(figures, place, f"{where} pass {rerun}")
+            setting = revised(values, run.group, settings[index], run.points[index],
+                              run.corner.vdd)
+            if setting:
+                settings[index] = setting
+                still.append(index)
+            else:
+                accepted.update({f"{name}_{index}": values[name] for name in POINT_FIGURES})
+        waiting = still
+        if not waiting:
+            break
+    else:
+        raise CharacteriseError(f"{where} point {waiting[0]}: the output did not settle or the step "
+                                f"did not fit its slews in {RERUNS + 1} runs")
+    run.settings = settings
+    run.figures = read_points(accepted, run.group, run.points, run.corner.vdd, where, settings)
     return run
 
 

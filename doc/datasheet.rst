@@ -1204,7 +1204,7 @@ The Liberty files lib/chord_carry_typ_1p20V_25C.lib and lib/chord_carry_slow_1p0
 
 The Liberty files cover 25 C to 125 C. Below 25 C the slow Liberty does not bound cc_xorxnor_1 and cc_xor3_1, which are slower at ss, 1.08 V and -40 C than at slow_1p08V_125C.
 
-Every table is 5 x 5. Its points are the first, third, fourth, sixth and seventh entries of the kit's 7-point index for drive 1 (read from sg13g2_inv_1), input transitions of 0.0186, 0.174, 0.3294, 1.263 and 2.5074 ns and loads of 0.001, 0.039, 0.0648, 0.18 and 0.3 pF. One ngspice process runs all 25 points of a timing group, each point as one transient in which the input rises and then falls, so both output edges come from it. Before each edge the output must settle within 10 % of its rail, or the run stops with the cell, arc, corner and point named.
+Every table is 5 x 5. Its points are the first, third, fourth, sixth and seventh entries of the kit's 7-point index for drive 1 (read from sg13g2_inv_1), input transitions of 0.0186, 0.174, 0.3294, 1.263 and 2.5074 ns and loads of 0.001, 0.039, 0.0648, 0.18 and 0.3 pF. One ngspice process runs all 25 points of a timing group, each point as one transient from the operating point in which the input rises and then falls, so both output edges come from it. Each edge starts only once the output is within 0.5 % of its rail, and the run ends the same way. The window after each input ramp is 0.5 ns + 20 kohm x load at first. A point whose output has not settled is simulated again with a window that holds its delay and four of its slews. The largest time step starts at the lighter of a twentieth of the input ramp plus the RC estimate and a tenth of the RC estimate, capped at 10 ps and held to 1 ps or more. A point whose step exceeds a tenth of either output slew is simulated again with four fifths of that. After five runs of one point the characterisation stops with the cell, arc, corner and point named.
 
 The timing groups come from the library's functions. Where an output depends on an input with either sense (an XOR), the arc is split by the parity of the side inputs into a positive-unate and a negative-unate group, each with its ``when`` (for cc_xorxnor_1, A to X with ``!B`` and with ``B``). Each group holds the slowest side state that its condition allows. Where a group allows more than one state, every state is simulated at the table centre and at the four table corners, the slowest at the centre is taken for each output edge, and a state that is slower at a corner by more than 1 % and 0.5 ps splits the group into one group a state. The groups of cc_xorxnor_1 each allow one state. In cc_maj3_1 every arc allows two. For inputs A and B the rise of X is slowest with the other two inputs at 10 (B = 1, C = 0 for input A) and the fall with them at 01. The group of input C is split into A&!B and !A&B at both corners, so each Liberty has 4 groups for the cell (characterisation of 2026-12-20 at 09:59, after the sizing loop; at the widths before it the split was at slow_1p08V_125C only).
 
@@ -1215,7 +1215,7 @@ The timing groups come from the library's functions. Where an output depends on 
    * - figure
      - measurement
    * - internal energy
-     - energy from VDD over each edge, less leakage and, on a rising output, the load's C V\ :sup:`2`
+     - energy from VDD over each edge, less leakage and, on a rising output, the charge that the load took times VDD (C V\ :sub:`DD` times the output's swing)
    * - input capacitance
      - charge drawn from the input source over a rise (or fall) of 0.1 ns into 1 fF, over the supply, the largest over the states of the other inputs
    * - leakage
@@ -1230,9 +1230,11 @@ The Verilog models in verilog/ are built of gate primitives from each output's f
 Characterisation time
 ~~~~~~~~~~~~~~~~~~~~~
 
-Both cells at both corners took 116.6 s on two cores (``taskset -c 0,1 python -m chord_carry.characterise cc_xorxnor_1 cc_maj3_1``, 2026-12-19 at 23:16), and on one core 130.7 s for cc_xorxnor_1 and 101.4 s for cc_maj3_1. cc_ha_1 at both corners took 36.0 s on two cores (``taskset -c 0,1 python -m chord_carry.characterise cc_ha_1``, 2026-12-20 at 02:58), less than the 45 s a corner projected below for one core. Each of its six groups (A and B to S under either parity of the other input, and A and B to CO) allows one side state, so no side-state search runs. cc_xor3_1 at both corners took 206.2 s on two cores (``taskset -c 2,3 python -m chord_carry.characterise cc_xor3_1 --jobs 2``, 2026-12-20 at 17:14). Each of its six parity groups allows two side states. The groups of A and B come apart into one group a state, and those of C stay whole, so each Liberty holds ten groups for the cell. In the clean-clone CI run of 2026-12-20 at 16:51 on two cores, the views stage (layout, LEF, extraction and characterisation of the four drawn cells at both corners, Liberty, Verilog and the routed block beside them) took 444 s. In the clean-clone CI run of 2026-12-20 at 02:44 on two cores, the views stage (layout, LEF, extraction and characterisation of the three drawn cells at both corners, Liberty and Verilog) took 124 s and the whole run 345 s. A 25-point run of cc_xorxnor_1 takes about 8 s on one core, 0.3 s a transient. cc_maj3_1 needs two runs a group, because its rise and fall take different side states, and a 5-point search run for each state.
+The four drawn cells at both corners took 708.2 s on two cores (``taskset -c 0,1 python -m chord_carry.characterise --jobs 2``, 2026-12-21 at 03:11), and cc_ha_1 alone took 137.9 s. The same cells took 359 s in all under the earlier rule of 10 % settling and a step of up to 10 ps (runs of 2026-12-19 and 2026-12-20). Most of the added time goes to the lightest load, where the whole input ramp is simulated at a step of 2 ps or less, and to the heavy loads at the slow corner, whose windows are lengthened on a second run. On a cc_xor3_1 deck at typ_1p20V_25C (A rising with B = 0 and C = 1, 2.5074 ns, 1 fF), a 10 ps step with breakpoints every 1 ps over the 160 ps around the output edge gave a fall slew of 21.43 ps in 0.64 s, against 21.44 ps in 2.9 s with a 1 ps step throughout and 23.49 ps with 10 ps, so confining the fine step to the edges would recover most of the time.
 
-Projected to all eight cells with the run time growing with the transistor count (about 0.53 s a transistor for a 25-point run), the full adders take about 300 s a corner each, cc_xor3_1 about 140 s, cc_ha_1 about 45 s and cc_cmp42_1 about 1,300 s with its sum tables' eight-state searches. That is about 42 minutes on two cores for both corners, and about 20 minutes without the compressor, so the 12-minute line of the architecture does not hold once the adders join. Moving the side-state search out of CI saves about a tenth. A coarser time step (a fixed 10 ps largest step runs 40 % faster, but moves the slews at the lightest load by up to 1.9 ps, near the arcs check's 2 ps) or characterising only the cells whose extracted netlists changed would be needed to keep characterisation in CI, and each cell's time is measured before it joins.
+cc_ha_1's six groups (A and B to S under either parity of the other input, and A and B to CO) each allow one side state, so no side-state search runs. Each of cc_xor3_1's six parity groups allows two side states. The groups of A and B come apart into one group a state, and those of C stay whole, so each Liberty holds ten groups for the cell. cc_maj3_1 needs two runs a group, because its rise and fall take different side states, and a 5-point search run for each state.
+
+Projected to all eight cells in proportion to the transistor count, characterisation would take about 84 minutes on two cores for both corners, twice the earlier projection and over the CI budget. The adders can join CI only with the fine step confined to the output edges, or with only the cells whose extracted netlists changed characterised again, and each cell's time is measured before it joins.
 
 Cells not drawn yet
 -------------------

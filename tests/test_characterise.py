@@ -12,7 +12,7 @@ TYPICAL = next(corner for corner in corners() if corner.process == "tt")
 def figures(delays, slews=(2e-11, 3e-11), level=1.2, energy=-1e-15):
     """ngspice figures of one point with the given delays."""
     return {"delay1_0": delays[0], "delay2_0": delays[1], "slew1_0": slews[0], "slew2_0": slews[1],
-            "charge1_0": energy / 1.2, "charge2_0": energy / 1.2, "level1_0": level,
+            "charge1_0": energy / 1.2, "charge2_0": energy / 1.2, "level0_0": 0.0, "level1_0": level,
             "level2_0": 0.0, "static_0": -1e-10}
 
 
@@ -25,28 +25,101 @@ def test_points_read_both_edges_in_order():
     assert (found["delay_rise"], found["delay_fall"]) == (3e-11, 5e-11)
     inverting = Group("X", "A", False, ((("B", 1),),))
     values = figures((3e-11, 5e-11), level=0.0)
-    values["level2_0"] = 1.2
+    values.update(level0_0=1.2, level2_0=1.2)
     found = characterise.read_points(values, inverting, POINT, 1.2, "case")[0]
     assert (found["delay_fall"], found["delay_rise"]) == (3e-11, 5e-11)
 
 
-def test_energy_drops_the_load_on_the_rising_edge():
-    found = characterise.read_points(figures((3e-11, 5e-11), energy=-10e-15), RISING, POINT, 1.2,
-                                     "case")[0]
-    # 10 fJ from the supply on each edge; the rise leaves the load's C V^2 in the load
+@pytest.mark.parametrize("positive", [True, False])
+def test_energy_drops_the_load_on_the_rising_edge(positive):
+    group = RISING if positive else Group("X", "A", False, ((("B", 1),),))
+    values = figures((3e-11, 5e-11), energy=-10e-15)
+    if not positive:
+        values.update(level0_0=1.2, level1_0=0.0, level2_0=1.2)
+    found = characterise.read_points(values, group, POINT, 1.2, "case")[0]
+    # 10 fJ from the supply on each edge, and 0.1 pW of leakage over each window; the rise
+    # leaves the load's C V^2 in the load
+    start, high_at, _, stop = characterise.times(POINT[0])
+    leakage = (1e-10 * 1.2 * (high_at - start / 2), 1e-10 * 1.2 * (stop - characterise.LEAD / 2 - high_at))
+    first, second = (0, 1) if positive else (1, 0)
     load = 1e-15 * 1.2 ** 2
-    assert found["energy_rise"] == pytest.approx(10e-15 - load, abs=1e-18)
-    assert found["energy_fall"] == pytest.approx(10e-15, abs=1e-18)
+    assert found["energy_rise"] == pytest.approx(10e-15 - leakage[first] - load, abs=1e-19)
+    assert found["energy_fall"] == pytest.approx(10e-15 - leakage[second], abs=1e-19)
 
 
-@pytest.mark.parametrize("level, settled", [(0.9 * 1.2 + 0.002, True), (0.9 * 1.2 - 0.002, False)])
-def test_output_must_reach_the_rail(level, settled):
-    values = figures((3e-11, 5e-11), level=level)
+@pytest.mark.parametrize("name, level, settled", [
+    ("level1_0", 0.995 * 1.2 + 0.0002, True), ("level1_0", 0.995 * 1.2 - 0.0002, False),
+    ("level2_0", 0.005 * 1.2 - 0.0002, True), ("level2_0", 0.005 * 1.2 + 0.0002, False),
+    ("level0_0", 0.005 * 1.2 - 0.0002, True), ("level0_0", 0.005 * 1.2 + 0.0002, False),
+])
+def test_output_must_reach_the_rail(name, level, settled):
+    values = {**figures((3e-11, 5e-11)), name: level}
     if settled:
         characterise.read_points(values, RISING, POINT, 1.2, "case")
     else:
         with pytest.raises(CharacteriseError, match="did not settle"):
             characterise.read_points(values, RISING, POINT, 1.2, "case")
+
+
+def test_inverting_output_must_start_high():
+    inverting = Group("X", "A", False, ((("B", 1),),))
+    values = {**figures((3e-11, 5e-11), level=0.0), "level0_0": 1.2, "level2_0": 1.2}
+    characterise.read_points(values, inverting, POINT, 1.2, "case")
+    values["level0_0"] = 0.99 * 1.2
+    with pytest.raises(CharacteriseError, match="did not settle"):
+        characterise.read_points(values, inverting, POINT, 1.2, "case")
+
+
+def test_rising_energy_drops_only_the_charge_the_load_took():
+    # the output rose from 4 mV to 1.196 V, so the load took C x 1.192 V from the supply
+    values = {**figures((3e-11, 5e-11), energy=-10e-15), "level0_0": 0.004, "level1_0": 1.196,
+              "static_0": 0.0}
+    found = characterise.read_points(values, RISING, POINT, 1.2, "case")[0]
+    assert found["energy_rise"] == pytest.approx(10e-15 - 1e-15 * 1.2 * 1.192, abs=1e-20)
+
+
+def point_entry(level1=1.2, slews=(2e-11, 3e-11)):
+    return characterise.point_values(figures((3e-11, 5e-11), slews=slews, level=level1), 0, "case")
+
+
+def test_unsettled_point_doubles_its_windows():
+    setting = characterise.Setting(2.0, 4e-12)
+    assert characterise.revised(point_entry(level1=1.1), RISING, setting, POINT[0], 1.2) == \
+        characterise.Setting(4.0, 4e-12)
+
+
+def test_slow_tail_gets_windows_for_four_slews():
+    # 50 ps and four 2 ns slews after the ramp, against 0.52 ns of settling at 1 fF
+    setting = characterise.Setting(1.0, 4e-12)
+    found = characterise.revised(point_entry(level1=1.1, slews=(1e-9, 2e-9)), RISING, setting,
+                                 POINT[0], 1.2)
+    assert found == characterise.Setting(pytest.approx((50e-12 + 8e-9) / 0.52e-9), 4e-12)
+
+
+@pytest.mark.parametrize("slews", [(20e-12, 30e-12), (30e-12, 20e-12)])
+def test_coarse_step_takes_a_tenth_of_the_faster_slew(slews):
+    setting = characterise.Setting(1.0, 10e-12)
+    assert characterise.revised(point_entry(slews=slews), RISING, setting, POINT[0], 1.2) == \
+        characterise.Setting(1.0, pytest.approx(1.6e-12))
+
+
+def test_first_step_follows_the_lighter_of_ramp_and_load():
+    assert characterise.step(Point(2.5074e-9, 1e-15)) == pytest.approx(2e-12)
+    assert characterise.step(Point(0.0186e-9, 1e-15)) == pytest.approx(2e-12)
+    assert characterise.step(Point(2.5074e-9, 0.3e-12)) == 10e-12
+    assert characterise.step(Point(0.0186e-9, 0.001e-15)) == 1e-12
+
+
+@pytest.mark.parametrize("step, fits", [(2.0e-12 * 0.999, True), (2.0e-12 * 1.001, False)])
+def test_step_just_past_a_twentieth_of_the_slew(step, fits):
+    setting = characterise.Setting(1.0, step)
+    assert (characterise.revised(point_entry(slews=(20e-12, 30e-12)), RISING, setting, POINT[0], 1.2)
+            is None) is fits
+
+
+def test_step_floor():
+    setting = characterise.Setting(1.0, 0.1e-12)
+    assert characterise.revised(point_entry(slews=(1e-12, 1e-12)), RISING, setting, POINT[0], 1.2) is None
 
 
 @pytest.mark.parametrize("change, message", [
@@ -176,3 +249,36 @@ def test_majority_side_state_holds_at_the_table_corners(tmp_path):
             slowest = max(value[position][f"delay_{edge}"] for value in found.values())
             kept = found[chosen[edge]][position][f"delay_{edge}"]
             assert kept >= slowest / (1 + characterise.SPLIT_MARGIN) or slowest - kept <= characterise.SPLIT_FLOOR
+
+
+# reruns
+
+def pass_figures(level1, slews=(2e-10, 3e-10)):
+    return figures((3e-11, 5e-11), slews=slews, level=level1)
+
+
+def test_unsettled_point_reruns_with_longer_windows(tmp_path, monkeypatch):
+    passes = []
+
+    def run(deck, folder, expect):
+        passes.append(deck)
+        return pass_figures(1.1 if len(passes) == 1 else 1.2)
+
+    monkeypatch.setattr(characterise.ngspice, "run", run)
+    group = Group("X", "A", True, ((("B", 0),),))
+    done = characterise.simulate(characterise.Run("cc_case_1", TYPICAL, group, group.states[0],
+                                                  POINT, tmp_path), ["A", "B", "X", "VDD", "VSS"],
+                                 tmp_path / "cell.spice")
+    assert len(passes) == 2
+    # 50 ps and four 300 ps slews against 0.52 ns of settling at 1 fF
+    assert done.settings[0].windows == pytest.approx(1.25e-9 / 0.52e-9)
+    assert done.figures[0]["delay_rise"] == 3e-11
+
+
+def test_point_that_never_settles_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise.ngspice, "run", lambda deck, folder, expect: pass_figures(1.1))
+    group = Group("X", "A", True, ((("B", 0),),))
+    with pytest.raises(CharacteriseError, match="did not settle or the step did not fit"):
+        characterise.simulate(characterise.Run("cc_case_1", TYPICAL, group, group.states[0],
+                                               POINT, tmp_path), ["A", "B", "X", "VDD", "VSS"],
+                              tmp_path / "cell.spice")

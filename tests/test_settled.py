@@ -158,7 +158,6 @@ def within(found, table, share=0.05, floor=2e-12):
 
 # committed tables against a settled start
 
-@pytest.mark.xfail(strict=True, reason="listed miss library:miss:characterise_unsettled_edge")
 def test_ha_s_fall_from_a_settled_output(tmp_path):
     edge = Edge("cc_ha_1", "A", False, "S", (("B", 0),), 0.0186e-9, 0.3e-12)
     found = settled.simulate(edge, netlist("cc_ha_1"), SLOW, tmp_path, step=2e-12, after=25e-9)
@@ -167,7 +166,6 @@ def test_ha_s_fall_from_a_settled_output(tmp_path):
     assert within(found["delay"], table), f"{found['delay'] * 1e12:.1f} ps against {table * 1e12:.1f}"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss library:miss:characterise_unsettled_edge")
 def test_ha_s_rise_energy_at_the_table_centre(tmp_path):
     edge = Edge("cc_ha_1", "A", True, "S", (("B", 0),), 0.3294e-9, 0.0648e-12)
     found = settled.simulate(edge, netlist("cc_ha_1"), SLOW, tmp_path, step=2e-12, after=10e-9)
@@ -177,7 +175,6 @@ def test_ha_s_rise_energy_at_the_table_centre(tmp_path):
         f"{found['energy'] * 1e15:.2f} fJ against {table * 1e15:.2f}"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss library:miss:characterise_light_load_step")
 def test_xor3_light_load_slew_with_a_converged_step(tmp_path):
     edge = Edge("cc_xor3_1", "A", True, "X", (("B", 0), ("C", 1)), 2.5074e-9, 1e-15)
     fine, finer = (settled.simulate(edge, netlist("cc_xor3_1"), TYPICAL, tmp_path / f"step{step}",
