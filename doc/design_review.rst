@@ -273,3 +273,17 @@ The fixes are those the plan now holds. No finding of D1 to D5 is covered yet. E
      - high
      - tree_fa_1 becomes a study outside CI, run by ``make tree`` and reported in the datasheet and the sizing study. Its 5-minute target stays, because it is the sizing loop's figure for cc_fa_1 and a loop of about a hundred evaluations must fit.
      - Open until the benches issue, which brings the tree bench's measured time per corner on two cores.
+
+Faults in the views
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 60
+
+   * - id
+     - fault and fix
+   * - E1
+     - The characteriser began a point's second edge with the output up to 10 % off its rail. Each edge now starts, and the run ends, within 0.5 % of the rail.
+   * - E2
+     - sdf_cond kept a split group's parentheses and dropped OR conditions, and light-load edges were stepped at 10 ps. sdf_cond is now the when as a sum of products, and the step at most a tenth of the slew.
