@@ -55,8 +55,8 @@ SPLIT_FLOOR = 0.5e-12
 OUT = ROOT / "build" / "characterise"
 
 # what each point of a timing deck prints, suffixed with the point's index
-POINT_FIGURES = ("delay1", "delay2", "slew1", "slew2", "charge1", "charge2", "level0", "level1",
-                 "level2", "static")
+POINT_FIGURES = ("delay1", "delay2", "slew1", "slew2", "charge1", "charge2", "start1", "end1",
+                 "start2", "end2", "static1", "static2")
 
 
 class CharacteriseError(Exception):
@@ -125,9 +125,9 @@ def settle(load, windows=1.0):
     return (SETTLE + SETTLE_OHMS * load) * windows
 
 
-def times(point, windows=1.0):
+def times(point):
     """Input rise start, output settled after the first edge, input fall start, stop."""
-    span = ramp(point.slew) + settle(point.load, windows)
+    span = ramp(point.slew) + settle(point.load)
     return LEAD, LEAD + span, LEAD + span, LEAD + 2 * span + LEAD
 
 
@@ -141,10 +141,15 @@ def first_setting(point):
     return Setting(1.0, step(point))
 
 
-def pulse(point, vdd, windows=1.0):
-    span = ramp(point.slew) + settle(point.load, windows)
+def edge_stop(point, windows=1.0):
+    """End of one edge's transient: the lead, the input ramp and the settling window."""
+    return LEAD + ramp(point.slew) + settle(point.load, windows)
+
+
+def pulse(point, vdd):
+    span = ramp(point.slew) + settle(point.load)
     return (f"0 {vdd:g} {LEAD:.6g} {ramp(point.slew):.6g} {ramp(point.slew):.6g} "
-            f"{settle(point.load, windows):.6g} {4 * span:.6g}")
+            f"{settle(point.load):.6g} {4 * span:.6g}")
 
 
 def nodes(ports):
@@ -161,13 +166,14 @@ def header(cell, netlist, corner, title):
 
 
 def timing_deck(cell, ports, netlist, corner, group, side, points, settings=None):
-    """Every point of one group and side state: the input rises, then falls."""
+    """Every point of one group and side state: the input rises, then falls, each edge in a
+    transient of its own from the operating point."""
     settings = settings or [first_setting(point) for point in points]
     node = nodes(ports)
     pin, output = node[group.input], node[group.output]
     vdd = corner.vdd
-    first = "rise" if group.positive else "fall"
-    second = "fall" if group.positive else "rise"
+    edges = (("rise", "rise" if group.positive else "fall", 0, vdd),
+             ("fall", "fall" if group.positive else "rise", vdd, 0))
     lines = header(cell, netlist, corner, f"{cell} {group.input} to {group.output} "
                    f"with {side_text(side)} at {corner.name}")
     for other, level in side:
@@ -178,26 +184,23 @@ def timing_deck(cell, ports, netlist, corner, group, side, points, settings=None
               "",
               ".control"]
     for index, (point, setting) in enumerate(zip(points, settings)):
-        start, high_at, _, stop = times(point, setting.windows)
-        names = [f"{kind}_{index}" for kind in POINT_FIGURES]
-        lines += [
-            f"alter @vin[pulse] = [ {pulse(point, vdd, setting.windows)} ]",
-            f"alter cload = {point.load:.6g}",
-            f"tran {setting.step:.6g} {stop:.6g}",
-            f"meas tran delay1_{index} trig v({pin}) val={vdd / 2:g} rise=1 "
-            f"targ v({output}) val={vdd / 2:g} {first}=1",
-            f"meas tran delay2_{index} trig v({pin}) val={vdd / 2:g} fall=1 "
-            f"targ v({output}) val={vdd / 2:g} {second}=1",
-            slew_measure(f"slew1_{index}", output, vdd, first),
-            slew_measure(f"slew2_{index}", output, vdd, second),
-            f"meas tran charge1_{index} integ i(vvdd) from={start / 2:.6g} to={high_at:.6g}",
-            f"meas tran charge2_{index} integ i(vvdd) from={high_at:.6g} to={stop - LEAD / 2:.6g}",
-            f"meas tran level0_{index} find v({output}) at={start / 2:.6g}",
-            f"meas tran level1_{index} find v({output}) at={high_at:.6g}",
-            f"meas tran level2_{index} find v({output}) at={stop - LEAD / 2:.6g}",
-            f"meas tran static_{index} find i(vvdd) at={start / 2:.6g}",
-            f"print {' '.join(names)}",
-            "destroy all"]
+        stop = edge_stop(point, setting.windows)
+        length = ramp(point.slew)
+        lines.append(f"alter cload = {point.load:.6g}")
+        for number, (into, out, before, after) in enumerate(edges, 1):
+            lines += [
+                f"alter @vin[pulse] = [ {before:g} {after:g} {LEAD:.6g} {length:.6g} {length:.6g} "
+                f"{4 * stop:.6g} {8 * stop:.6g} ]",
+                f"tran {setting.step:.6g} {stop + LEAD / 2:.6g}",
+                f"meas tran delay{number}_{index} trig v({pin}) val={vdd / 2:g} {into}=1 "
+                f"targ v({output}) val={vdd / 2:g} {out}=1",
+                slew_measure(f"slew{number}_{index}", output, vdd, out),
+                f"meas tran charge{number}_{index} integ i(vvdd) from=0 to={stop:.6g}",
+                f"meas tran start{number}_{index} find v({output}) at=0",
+                f"meas tran end{number}_{index} find v({output}) at={stop:.6g}",
+                f"meas tran static{number}_{index} find i(vvdd) at=0",
+                f"print {' '.join(f'{kind}{number}_{index}' for kind in ('delay', 'slew', 'charge', 'start', 'end', 'static'))}",
+                "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -224,12 +227,11 @@ def point_values(figures, index, where):
 
 
 def unsettled(values, group, vdd):
-    """The levels of an output that is not at its rail before each edge and at the end, or None."""
-    first, after_first, after_second = values["level0"], values["level1"], values["level2"]
-    high, low = (after_first, after_second) if group.positive else (after_second, after_first)
-    before = first if group.positive else vdd - first
-    if high < (1 - RAIL_MARGIN) * vdd or low > RAIL_MARGIN * vdd or before > RAIL_MARGIN * vdd:
-        return first, high, low
+    """The output's levels at the start and end of both edges where one is off its rail."""
+    levels = (values["start1"], values["end1"], values["start2"], values["end2"])
+    rails = (0, vdd, vdd, 0) if group.positive else (vdd, 0, 0, vdd)
+    if any(abs(level - rail) > RAIL_MARGIN * vdd for level, rail in zip(levels, rails)):
+        return levels
     return None
 
 
@@ -254,19 +256,18 @@ def read_points(figures, group, point_list, vdd, where, settings=None):
         levels = unsettled(values, group, vdd)
         if levels:
             raise CharacteriseError(f"{where} point {index}: the output did not settle "
-                                    f"(%.4g V before the first edge, %.4g V high, %.4g V low)"
-                                    % levels)
+                                    f"(%.4g V to %.4g V on the first edge, %.4g V to %.4g V on "
+                                    f"the second)" % levels)
 
         # energy from the supply, less leakage and the charge that the load took on its rise
-        start, high_at, _, stop = times(point, setting.windows)
-        leakage = -values["static"] * vdd
-        windows = (high_at - start / 2, stop - LEAD / 2 - high_at)
-        energies = [-values[f"charge{edge}"] * vdd - leakage * length
-                    for edge, length in zip((1, 2), windows)]
-        if group.positive:
-            energies[0] -= point.load * vdd * (values["level1"] - values["level0"])
-        else:
-            energies[1] -= point.load * vdd * (values["level2"] - values["level1"])
+        length = edge_stop(point, setting.windows)
+        energies = []
+        for edge in (1, 2):
+            energy = (-values[f"charge{edge}"] + values[f"static{edge}"] * length) * vdd
+            swing = values[f"end{edge}"] - values[f"start{edge}"]
+            if swing > 0:
+                energy -= point.load * vdd * swing
+            energies.append(energy)
 
         first, second = ("rise", "fall") if group.positive else ("fall", "rise")
         found.append({

@@ -9,48 +9,46 @@ from chord_carry.characterise import CharacteriseError, Group
 TYPICAL = next(corner for corner in corners() if corner.process == "tt")
 
 
-def figures(delays, slews=(2e-11, 3e-11), level=1.2, energy=-1e-15):
-    """ngspice figures of one point with the given delays."""
+def figures(delays, slews=(2e-11, 3e-11), level=1.2, energy=-1e-15, positive=True):
+    """ngspice figures of one point with the given delays; level is the end of the first edge."""
+    rail = 0.0 if positive else 1.2
     return {"delay1_0": delays[0], "delay2_0": delays[1], "slew1_0": slews[0], "slew2_0": slews[1],
-            "charge1_0": energy / 1.2, "charge2_0": energy / 1.2, "level0_0": 0.0, "level1_0": level,
-            "level2_0": 0.0, "static_0": -1e-10}
+            "charge1_0": energy / 1.2, "charge2_0": energy / 1.2, "start1_0": rail, "end1_0": level,
+            "start2_0": level, "end2_0": rail, "static1_0": -1e-10, "static2_0": -1e-10}
 
 
 RISING = Group("X", "A", True, ((("B", 0),),))
+FALLING = Group("X", "A", False, ((("B", 1),),))
 POINT = [Point(0.1e-9, 1e-15)]
 
 
 def test_points_read_both_edges_in_order():
     found = characterise.read_points(figures((3e-11, 5e-11)), RISING, POINT, 1.2, "case")[0]
     assert (found["delay_rise"], found["delay_fall"]) == (3e-11, 5e-11)
-    inverting = Group("X", "A", False, ((("B", 1),),))
-    values = figures((3e-11, 5e-11), level=0.0)
-    values.update(level0_0=1.2, level2_0=1.2)
-    found = characterise.read_points(values, inverting, POINT, 1.2, "case")[0]
+    values = figures((3e-11, 5e-11), level=0.0, positive=False)
+    found = characterise.read_points(values, FALLING, POINT, 1.2, "case")[0]
     assert (found["delay_fall"], found["delay_rise"]) == (3e-11, 5e-11)
 
 
 @pytest.mark.parametrize("positive", [True, False])
 def test_energy_drops_the_load_on_the_rising_edge(positive):
-    group = RISING if positive else Group("X", "A", False, ((("B", 1),),))
-    values = figures((3e-11, 5e-11), energy=-10e-15)
-    if not positive:
-        values.update(level0_0=1.2, level1_0=0.0, level2_0=1.2)
+    group = RISING if positive else FALLING
+    values = figures((3e-11, 5e-11), level=1.2 if positive else 0.0, energy=-10e-15,
+                     positive=positive)
     found = characterise.read_points(values, group, POINT, 1.2, "case")[0]
-    # 10 fJ from the supply on each edge, and 0.1 pW of leakage over each window; the rise
+    # 10 fJ from the supply on each edge, and 0.1 nA of leakage over each transient; the rise
     # leaves the load's C V^2 in the load
-    start, high_at, _, stop = characterise.times(POINT[0])
-    leakage = (1e-10 * 1.2 * (high_at - start / 2), 1e-10 * 1.2 * (stop - characterise.LEAD / 2 - high_at))
-    first, second = (0, 1) if positive else (1, 0)
+    leakage = 1e-10 * 1.2 * characterise.edge_stop(POINT[0])
     load = 1e-15 * 1.2 ** 2
-    assert found["energy_rise"] == pytest.approx(10e-15 - leakage[first] - load, abs=1e-19)
-    assert found["energy_fall"] == pytest.approx(10e-15 - leakage[second], abs=1e-19)
+    assert found["energy_rise"] == pytest.approx(10e-15 - leakage - load, abs=1e-19)
+    assert found["energy_fall"] == pytest.approx(10e-15 - leakage, abs=1e-19)
 
 
 @pytest.mark.parametrize("name, level, settled", [
-    ("level1_0", 0.995 * 1.2 + 0.0002, True), ("level1_0", 0.995 * 1.2 - 0.0002, False),
-    ("level2_0", 0.005 * 1.2 - 0.0002, True), ("level2_0", 0.005 * 1.2 + 0.0002, False),
-    ("level0_0", 0.005 * 1.2 - 0.0002, True), ("level0_0", 0.005 * 1.2 + 0.0002, False),
+    ("end1_0", 0.995 * 1.2 + 0.0002, True), ("end1_0", 0.995 * 1.2 - 0.0002, False),
+    ("start2_0", 0.995 * 1.2 + 0.0002, True), ("start2_0", 0.995 * 1.2 - 0.0002, False),
+    ("end2_0", 0.005 * 1.2 - 0.0002, True), ("end2_0", 0.005 * 1.2 + 0.0002, False),
+    ("start1_0", 0.005 * 1.2 - 0.0002, True), ("start1_0", 0.005 * 1.2 + 0.0002, False),
 ])
 def test_output_must_reach_the_rail(name, level, settled):
     values = {**figures((3e-11, 5e-11)), name: level}
@@ -62,18 +60,17 @@ def test_output_must_reach_the_rail(name, level, settled):
 
 
 def test_inverting_output_must_start_high():
-    inverting = Group("X", "A", False, ((("B", 1),),))
-    values = {**figures((3e-11, 5e-11), level=0.0), "level0_0": 1.2, "level2_0": 1.2}
-    characterise.read_points(values, inverting, POINT, 1.2, "case")
-    values["level0_0"] = 0.99 * 1.2
+    values = figures((3e-11, 5e-11), level=0.0, positive=False)
+    characterise.read_points(values, FALLING, POINT, 1.2, "case")
+    values["start1_0"] = 0.99 * 1.2
     with pytest.raises(CharacteriseError, match="did not settle"):
-        characterise.read_points(values, inverting, POINT, 1.2, "case")
+        characterise.read_points(values, FALLING, POINT, 1.2, "case")
 
 
 def test_rising_energy_drops_only_the_charge_the_load_took():
     # the output rose from 4 mV to 1.196 V, so the load took C x 1.192 V from the supply
-    values = {**figures((3e-11, 5e-11), energy=-10e-15), "level0_0": 0.004, "level1_0": 1.196,
-              "static_0": 0.0}
+    values = {**figures((3e-11, 5e-11), energy=-10e-15), "start1_0": 0.004, "end1_0": 1.196,
+              "static1_0": 0.0}
     found = characterise.read_points(values, RISING, POINT, 1.2, "case")[0]
     assert found["energy_rise"] == pytest.approx(10e-15 - 1e-15 * 1.2 * 1.192, abs=1e-20)
 
