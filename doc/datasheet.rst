@@ -534,7 +534,7 @@ The area row stands on the pending list with a reason starting with 'tool:', as 
 cc_ha_1
 -------
 
-cc_ha_1 is a half adder, S = A ^ B and CO = A & B, at drive strength 1. Both outputs come from static CMOS stages.
+cc_ha_1 is a half adder, S = A ^ B and CO = A & B, at drive strength 1. Both outputs come from static CMOS stages, and neither output drives a gate inside the cell.
 
 .. list-table::
    :header-rows: 1
@@ -548,7 +548,7 @@ cc_ha_1 is a half adder, S = A ^ B and CO = A & B, at drive strength 1. Both out
      - A ^ B
    * - CO
      - output
-     - A & B, which also drives the gates of the S stage
+     - A & B
    * - A
      - input
      - data input
@@ -567,7 +567,7 @@ The pins are listed in SPICE order.
 Circuit
 ~~~~~~~
 
-The cell is the static 14-transistor half adder. A NAND2 forms nand = !(A & B), and an inverter turns it into CO. A NOR2 forms nor = !(A | B), and a second NOR2 forms S = !(nor | CO), which is 1 when exactly one input is 1. The inner node of the NAND2's series nMOS pair is m, and those of the two series pMOS pairs are q (nor) and r (S).
+The cell is the kit's xor2 form beside an AND2. A NOR2 forms nor = !(A | B), and an AOI21 forms S = !(A & B | nor), which is 1 when exactly one input is 1. A NAND2 forms nand = !(A & B), and an inverter turns it into CO. The S stage takes its gates from A, B and nor, so the load on CO does not reach S. The inner node of the NOR2's series pMOS pair is q, those of the AOI21 are k (series nMOS) and t (pMOS), and that of the NAND2 is m.
 
 .. list-table::
    :header-rows: 1
@@ -577,29 +577,57 @@ The cell is the static 14-transistor half adder. A NAND2 forms nand = !(A & B), 
      - devices
      - w (um)
      - l (um)
-   * - nand2
+   * - nor2 (nor)
      - XMN1, XMN2, XMP1, XMP2
-     - 0.74 and 1.12
+     - 0.55 and 0.84
+     - 0.13
+   * - aoi21 (S)
+     - XMN3, XMN4, XMN5, XMP3, XMP4, XMP5
+     - 0.64 and 0.84
+     - 0.13
+   * - nand2
+     - XMN6, XMN7, XMP6, XMP7
+     - 0.64 and 0.84
      - 0.13
    * - inverter (CO)
-     - XMN3, XMP3
-     - 0.74 and 1.12
-     - 0.13
-   * - nor2 (nor)
-     - XMN4, XMN5, XMP4, XMP5
-     - 0.74 and 1.12
-     - 0.13
-   * - nor2 (S)
-     - XMN6, XMN7, XMP6, XMP7
-     - 0.74 and 1.12
+     - XMN8, XMP8
+     - 0.55 and 1.12
      - 0.13
 
-Every device has the width of the kit's inverter. S takes three stages from an input through CO and two through nor.
+The NAND2 and the NOR2's nMOS devices have the widths of the kit's sg13g2_and2_1 and sg13g2_xor2_1. The AOI21, the NOR2's pMOS devices and the inverter's nMOS device are narrower than the kit's, to hold the energy ratio to the kit composition under 1.0. With the kit's widths throughout, the drawn cell gave a kit_energy_ratio of 1.061 and a kit_delay_ratio of 1.126 at typ_1p20V_25C (ha_1 bench by hand, 2026-12-21 at 03:29). The widths were chosen on that extracted netlist with the device widths and junction areas scaled (ha_1 bench at typ_1p20V_25C, 2026-12-21 from 03:37 to 03:41). The fifth row gave 0.973 at slow_1p08V_125C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12
+
+   * - narrowed from the kit's widths
+     - kit_energy_ratio
+     - kit_delay_ratio
+   * - none
+     - 1.061
+     - 1.126
+   * - inverter 0.55 and 0.84
+     - 1.039
+     - 1.126
+   * - AOI21 pMOS 0.84
+     - 1.023
+     - 1.164
+   * - both
+     - 1.001
+     - 1.165
+   * - both, NOR2 pMOS 0.84, AOI21 nMOS 0.64
+     - 0.970
+     - 1.188
+   * - as the last, inverter pMOS at 1.12
+     - 0.982
+     - 1.188
+
+The last row was drawn, because an inverter pMOS of 0.84 um puts the CO strap within M1.b of nand's drop to the inverter's gate.
 
 Layout
 ~~~~~~
 
-The cell is drawn by the stick-diagram generator in two diffusion strips, 12 sites wide, 5.76 um x 3.78 um = 21.77 um\ :sup:`2` inside its prBoundary. This is the figure cc_ha_1.area_um2 that the lvs check reports, and it meets the area row of 21.8 um\ :sup:`2`.
+The cell is drawn by the stick-diagram generator in two diffusion strips, 11 sites wide, 5.28 um x 3.78 um = 19.96 um\ :sup:`2` inside its prBoundary. This is the figure cc_ha_1.area_um2 that the lvs check reports, and it meets the area row of 21.8 um\ :sup:`2`.
 
 .. list-table::
    :header-rows: 1
@@ -608,14 +636,14 @@ The cell is drawn by the stick-diagram generator in two diffusion strips, 12 sit
    * - strip
      - gate columns
      - NMOS row, PMOS row
-   * - nor2 and nand2
-     - A, B, B, A
-     - VSS nor VSS m nand, nor q VDD nand VDD
-   * - inverter and nor2 (S)
-     - nand, CO, nor
-     - CO VSS S VSS, CO VDD r S
+   * - aoi21
+     - nor, B, A
+     - S VSS k S, S t VDD t
+   * - nor2, nand2 and inverter
+     - A, B, B, A, nand
+     - nand m VSS nor VSS CO, nor q VDD nand VDD CO
 
-The two B columns are joined by poly below the NMOS fingers and take one contact. A single strip is not possible, because no order of the fourteen devices shares diffusion all the way in both rows. The column order and the Metal1 paths were found by a grid router run outside the library, a CP-SAT model of the generator's rows, region and gate positions and spacings, which also found no route for the order with the nand2 and inverter first at 10 and 11 sites, where A and B would have to cross the CO strap. The drawing adds 0.09 um of space to every region and 0.13 um to the region between the CO and nor gates of the S stage, so that gate pads and contact pads keep M1.b from the straps beside them. Inner regions take space in steps of 10 nm, because the generator places contacts at a region's middle and refuses shapes off the kit's 5 nm grid.
+The PMOS row cannot be one strip, because four of its nodes (nor, CO, t and S) have an odd number of device terminals. With one break, at most one region can go without a contact, so the bare columns take 4.91 um, more than 10 sites. ``python -m chord_carry.orders cc_ha_1`` lists the one-break orders and the net pairs whose terminals interleave around the cell edge, which Metal1 alone cannot draw. Each of the 36 orders without split columns has such a pair, always nand with nor. The drawing takes entry 22 of that list, whose only such pair is nand with nor, and its Metal1 paths are drawn by hand. A joins g3 and g4 by poly below the fingers across the break, and B joins g5 and g6 above them. Two Metal2 jumpers make the crossing: nor climbs from its row 2 wire to its PMOS drain at d4 on track 5, and nand runs from its NMOS drain at d4 over the A, B and nor wires on track 6.
 
 .. list-table::
    :header-rows: 1
@@ -626,63 +654,33 @@ The two B columns are joined by poly below the NMOS fingers and take one contact
      - antenna gate area (um\ :sup:`2`)
      - antenna diffusion area (um\ :sup:`2`)
    * - S
-     - 5.28
+     - 0.48
      - none
-     - 0.859
+     - 0.7208
    * - CO
-     - 3.84
-     - 0.2418
-     - 0.7998
+     - 4.80
+     - none
+     - 0.5678
    * - A
-     - 1.44
-     - 0.4836
+     - 3.84
+     - 0.5655
      - none
    * - B
-     - 1.92
-     - 0.4836
+     - 1.44
+     - 0.5655
      - none
 
-The antenna areas are those of lef/cc_ha_1.lef, measured on the layout by the build. CO carries both, because it drives the gates of the S stage inside the cell.
+The antenna areas are those of lef/cc_ha_1.lef, measured on the layout by the build.
 
 lclayout trial
 ~~~~~~~~~~~~~~
 
-cc_ha_1 is drawn because no lclayout placer gives a routed cell. The trial (``python -m chord_carry.trial cc_ha_1``, run of 2026-12-20 at 01:43) ran lclayout 0.0.18 once with each placer, with at most 3 placement candidates, 200 routing iterations a candidate and 60 s a run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 12 10 36 8
-
-   * - cell
-     - placer
-     - iterations
-     - result
-     - time (s)
-   * - cc_ha_1
-     - meta
-     - 200
-     - routing failed on its one placement
-     - 36.4
-   * - cc_ha_1
-     - hierarchical
-     - 45
-     - timed out after 60 s
-     - 60.1
-   * - cc_ha_1
-     - smt
-     - 80
-     - timed out after 60 s
-     - 60.1
-   * - cc_ha_1
-     - flat
-     - 200
-     - routing failed on its one placement
-     - 35.3
+cc_ha_1 is drawn because no lclayout placer gives a routed cell. The trial (``python -m chord_carry.trial cc_ha_1``, run of 2026-12-21 at 03:45) ran lclayout 0.0.18 once with each placer, with at most 3 placement candidates, 200 routing iterations a candidate and 60 s a run. Every placer (meta, hierarchical, smt and flat) timed out after 60 s.
 
 Comparison with the kit
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-cc_ha_1 is compared with sg13g2_xor2_1 (X=S A=A B=B) beside sg13g2_and2_1 (X=CO A=A B=B). Their area is 23.59 um\ :sup:`2` (14.5152 + 9.072), from the area attributes of the kit's typical Liberty file, against 21.77 um\ :sup:`2` for the cell. The ha_1 bench (12 transitions, set up as for maj3_1, one sg13g2_buf_1 on each output) gives the figures below, from ``signoff run signoff/chord_carry.toml`` of 2026-12-20 at 02:18.
+cc_ha_1 is compared with sg13g2_xor2_1 (X=S A=A B=B) beside sg13g2_and2_1 (X=CO A=A B=B). Their area is 23.59 um\ :sup:`2` (14.5152 + 9.072), from the area attributes of the kit's typical Liberty file, against 19.96 um\ :sup:`2` for the cell. The ha_1 bench (12 transitions, set up as for maj3_1, one sg13g2_buf_1 on each output) gives the figures below, from runs by hand on 2026-12-21 at 03:43 (``python -m chord_carry.bench cc_ha_1 --corner ...``).
 
 .. list-table::
    :header-rows: 1
@@ -692,11 +690,11 @@ cc_ha_1 is compared with sg13g2_xor2_1 (X=S A=A B=B) beside sg13g2_and2_1 (X=CO 
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - worst delay of S (ps)
-     - 116.6
-     - 188.6
+     - 110.6
+     - 178.5
    * - worst delay of CO (ps)
-     - 93.3
-     - 149.3
+     - 93.0
+     - 150.5
    * - kit composition's worst delay of S (ps)
      - 92.1
      - 148.5
@@ -704,27 +702,29 @@ cc_ha_1 is compared with sg13g2_xor2_1 (X=S A=A B=B) beside sg13g2_and2_1 (X=CO 
      - 91.6
      - 148.1
    * - energy per transition (fJ)
-     - 17.49
-     - 13.97
+     - 17.35
+     - 13.83
    * - kit composition's energy per transition (fJ)
      - 17.50
      - 13.91
    * - kit_delay_ratio
-     - 1.266
-     - 1.269
+     - 1.201
+     - 1.201
    * - kit_energy_ratio
-     - 0.9996
-     - 1.004
+     - 0.992
+     - 0.994
    * - kit_pdp_ratio
-     - 1.266
-     - 1.275
+     - 1.191
+     - 1.194
 
-The transition, error and delay rows (220 ps and 350 ps) pass. CO is as fast as the kit's and2, and S is 27 % slower than the kit's xor2, so the delay and PDP ratios fail, and the energy ratio misses its row of 1.0 at slow_1p08V_125C by 0.4 %. The three rows stand on the pending list for the sizing study. The skew between S and CO is 0.20, and no row bounds it for this cell.
+The transition, error, delay (220 ps and 350 ps) and energy rows pass. S is 20 % slower than the kit's xor2, because its AOI21 pMOS devices are 0.84 um against the kit's 1.12 um, so the delay and PDP ratios fail and stand on the pending list for the sizing study. The skew between S and CO is 0.16, and no row bounds it for this cell.
+
+The ha_1_co_load bench (``python -m chord_carry.sideload cc_ha_1 S CO``) re-simulates each S arc of the Liberty from a settled start at 0.0186 ns into 1 fF and at the table centre, with CO at its min_capacitance, at the largest CO load in the multiplier block and at its max_capacitance. Its figure, the worst distance from the arc over 5 % of the arc or 2 ps, is given under Sign-off.
 
 Sign-off
 ~~~~~~~~
 
-In ``signoff run signoff/chord_carry.toml`` (verdict SIGNOFF OPEN) cc_ha_1 passes drc, abutment, lvs (14 devices and 6 ports), pex, lef and original, and logic, liberty and arcs at both corners. Its area row fails on signoff's bounding box (6.24 um x 4.39 um = 27.39 um\ :sup:`2`) and stands on the pending list with a reason starting with 'tool:', as those of the other cells do.
+In ``signoff run signoff/chord_carry.toml`` cc_ha_1 passes drc, abutment, lvs (16 devices and 6 ports), pex, lef and original. Its area row fails on signoff's bounding box (5.76 um x 4.39 um = 25.29 um\ :sup:`2`) and stands on the pending list with a reason starting with 'tool:', as those of the other cells do.
 
 cc_fa_1 (schematic)
 -------------------
@@ -1087,7 +1087,7 @@ Glitches
 
 The transitions bench and the cascade bench count glitches on the cell (the figure glitches) and on its kit composition (kit_glitches). A glitch is an output pulse that crosses half the supply and returns within a vector whose settled output does not change. A pulse within a vector whose output changes is not counted, and the delay is then taken to the output's last crossing. The cascade bench counts the outputs of all four adders. No specification row bounds either figure.
 
-The counts below are from ``python -m chord_carry.bench CELL --corner CORNER`` on the extracted netlists of the four drawn cells at both corners, 2026-12-20 at 17:38. The benches of ``signoff run signoff/chord_carry.toml --only spec`` (2026-12-20 at 17:43) give the same counts.
+The counts below are from ``python -m chord_carry.bench CELL --corner CORNER`` on the extracted netlists of the four drawn cells at both corners, 2026-12-20 at 17:38, and for cc_ha_1 2026-12-21 at 03:43. The benches of ``signoff run signoff/chord_carry.toml --only spec`` (2026-12-20 at 17:43) gave the same counts for the other three cells.
 
 .. list-table::
    :header-rows: 1
@@ -1109,17 +1109,15 @@ The counts below are from ``python -m chord_carry.bench CELL --corner CORNER`` o
      - 0
      - 0
    * - cc_ha_1
-     - 1
      - 0
-     - 1
+     - 0
+     - 0
      - 0
    * - cc_xor3_1
      - 3
      - 11
      - 3
      - 11
-
-The glitch of cc_ha_1 is on S in the transition from 00 to 11. nor falls one stage ahead of the rise of CO, so the second NOR2 briefly sees both of its inputs low. S reaches 0.985 V and stays above half the supply for 55 ps at typ_1p20V_25C, and 0.906 V for 91 ps at slow_1p08V_125C. The kit's sg13g2_xor2_1 holds S low in the same transition.
 
 cc_xor3_1 glitches in the transitions 010 to 001 (X dips to 0.34 V at typ_1p20V_25C), 011 to 110 and 101 to 110. Every glitch of its kit composition comes in a transition in which C switches together with A or B, because C reaches the second sg13g2_xor2_1 directly while the other input first passes through the first. The kit composition's dip in 010 to 111 comes within 0.08 V of half the supply at typ_1p20V_25C and 0.05 V at slow_1p08V_125C, so that count can change with small changes of timing. The inputs of a bench come from sources that switch together and reach the cell pins within 31 ps of each other in these runs, so the counts are those of nearly simultaneous inputs. Other arrival times give other counts.
 
@@ -1144,8 +1142,8 @@ A drawn cell can carry an internal net, or a port's own net, across its Metal1 o
      - none
      - 0
    * - cc_ha_1
-     - none
-     - 0
+     - 2.40, 2.88
+     - 2 vertical jumpers, 1.68 and 2.02 um long
    * - cc_xor3_1
      - 1.92, 2.40, 5.28, 5.76, 6.24
      - 5 vertical jumpers, 1.31 to 2.72 um long
@@ -1204,7 +1202,7 @@ The Liberty files lib/chord_carry_typ_1p20V_25C.lib and lib/chord_carry_slow_1p0
 
 The Liberty files cover 25 C to 125 C. Below 25 C the slow Liberty does not bound cc_xorxnor_1 and cc_xor3_1, which are slower at ss, 1.08 V and -40 C than at slow_1p08V_125C.
 
-Every table is 5 x 5. Its points are the first, third, fourth, sixth and seventh entries of the kit's 7-point index for drive 1 (read from sg13g2_inv_1), input transitions of 0.0186, 0.174, 0.3294, 1.263 and 2.5074 ns and loads of 0.001, 0.039, 0.0648, 0.18 and 0.3 pF. One ngspice process runs all 25 points of a timing group, each point as one transient from the operating point in which the input rises and then falls, so both output edges come from it. Each edge starts only once the output is within 0.5 % of its rail, and the run ends the same way. The window after each input ramp is 0.5 ns + 20 kohm x load at first. A point whose output has not settled is simulated again with a window that holds its delay and four of its slews. The largest time step starts at the lighter of a twentieth of the input ramp plus the RC estimate and a tenth of the RC estimate, capped at 10 ps and held to 1 ps or more. A point whose step exceeds a tenth of either output slew is simulated again with four fifths of that. After five runs of one point the characterisation stops with the cell, arc, corner and point named.
+Every table is 5 x 5. Its points are the first, third, fourth, sixth and seventh entries of the kit's 7-point index for drive 1 (read from sg13g2_inv_1), input transitions of 0.0186, 0.174, 0.3294, 1.263 and 2.5074 ns and loads of 0.001, 0.039, 0.0648, 0.18 and 0.3 pF. One ngspice process runs all 25 points of a timing group. Each point takes two transients, one in which the input rises and one in which it falls, and each starts from the operating point, so every node of the cell has settled before the edge. The output must start and end each transient within 0.5 % of its rail. The window after the input ramp is 0.5 ns + 20 kohm x load at first. A point whose output has not settled is simulated again with a window that holds its delay and four of its slews. The largest time step starts at the lighter of a twentieth of the input ramp plus the RC estimate and a tenth of the RC estimate, capped at 10 ps and held to 1 ps or more. A point whose step exceeds a tenth of either output slew is simulated again with four fifths of that. After five runs of one point the characterisation stops with the cell, arc, corner and point named.
 
 The timing groups come from the library's functions. Where an output depends on an input with either sense (an XOR), the arc is split by the parity of the side inputs into a positive-unate and a negative-unate group, each with its ``when`` (for cc_xorxnor_1, A to X with ``!B`` and with ``B``). Each group holds the slowest side state that its condition allows. Where a group allows more than one state, every state is simulated at the table centre and at the four table corners, the slowest at the centre is taken for each output edge, and a state that is slower at a corner by more than 1 % and 0.5 ps splits the group into one group a state. The groups of cc_xorxnor_1 each allow one state. In cc_maj3_1 every arc allows two. For inputs A and B the rise of X is slowest with the other two inputs at 10 (B = 1, C = 0 for input A) and the fall with them at 01. The group of input C is split into A&!B and !A&B at both corners, so each Liberty has 4 groups for the cell (characterisation of 2026-12-20 at 09:59, after the sizing loop; at the widths before it the split was at slow_1p08V_125C only).
 

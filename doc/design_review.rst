@@ -284,6 +284,8 @@ Faults in the views
    * - id
      - fault and fix
    * - E1
-     - The characteriser began a point's second edge with the output up to 10 % off its rail. Each edge now starts, and the run ends, within 0.5 % of the rail.
+     - The characteriser began a point's second edge with the output up to 10 % off its rail. Each edge now runs from the operating point and must end within 0.5 % of the rail.
    * - E2
      - sdf_cond kept a split group's parentheses and dropped OR conditions, and light-load edges were stepped at 10 ps. sdf_cond is now the when as a sum of products, and the step at most a tenth of the slew.
+   * - E3
+     - cc_ha_1's S stage took its gates from the CO pin, so every S edge waited for the load on CO. S now comes from an AOI21 of A, B and the NOR, as in the kit's xor2.

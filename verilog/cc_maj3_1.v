@@ -13,10 +13,10 @@ module cc_maj3_1 (X, A, B, C);
   or (X, x_0, x_1, x_2);
 
   specify
-    (A => X) = (0.4065, 0.3460);
+    (A => X) = (0.4065, 0.3478);
     (B => X) = (0.4088, 0.3519);
     if ((~A & B)) (C => X) = (0.3749, 0.3166);
-    if ((A & ~B)) (C => X) = (0.3784, 0.3175);
+    if ((A & ~B)) (C => X) = (0.3784, 0.3206);
   endspecify
 endmodule
 `endcelldefine
