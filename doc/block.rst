@@ -54,7 +54,7 @@ A cell that is not laid out yet (method "none" in cells/library.toml) is written
      - kit composition (4 kit cells)
    * - cc_xor3_1
      - 2
-     - kit composition (2 kit cells)
+     - itself
    * - cc_ha_1
      - 16
      - itself
@@ -90,7 +90,7 @@ The clock period is 6.0 ns (block/constraint.sdc), with input and output delays 
 Results
 -------
 
-The figures below are from ``make test`` of 2026-12-20 at 16:20, the first block with cc_xor3_1 in it (two split adders with cc_maj3_1), with the block's own metal fill (OR_SEED 1). The run of 11:32 before cc_xor3_1 joined gave 342 instances, 5024.26 um2 by Liberty and setup slacks of 2.767 ns and 0.886 ns. The flow alone took 2 min 34 s on two cores in the run of 08:57, before the resizing. The ORFS run of 16:59 differs only in its fill (decaps among the fill cells, denser Metal2 and Metal3 fill) and gives the same cells, area, slack and detailed route as the run of 16:20, because both fills are placed after the detailed route. Its stages took 64 s on six cores.
+The figures below are from ``make block block-report block-path`` of 2026-12-21 (route log of 03:58), the first block with cc_ha_1 in its AOI21 form (11 sites) and with the Liberty files characterised from the operating point, with the block's own metal fill (OR_SEED 1). With the 12-site cc_ha_1, the run of 2026-12-20 at 16:20 gave the same instances, 5020.63 um2 by Liberty and setup slacks of 2.730 ns and 0.823 ns, and the run of 11:32 before cc_xor3_1 joined gave 342 instances and 5024.26 um2. The four targets (with shuttle-drc) took 6 min 16 s on two cores. Both fills are placed after the detailed route, so they change no figure below.
 
 .. list-table:: Routed block
    :header-rows: 1
@@ -105,9 +105,9 @@ The figures below are from ``make test`` of 2026-12-20 at 16:20, the first block
    * - buffers added by the flow (sg13g2_buf_1, sg13g2_buf_4)
      - 37, 9
    * - cell area by Liberty
-     - 5020.63 um2
+     - 4991.6 um2
    * - design area reported by the flow
-     - 5022 um2
+     - 4993 um2
    * - core utilisation
      - 40.0 %
 
@@ -121,26 +121,26 @@ The figures below are from ``make test`` of 2026-12-20 at 16:20, the first block
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - worst setup slack
-     - 2.730 ns
-     - 0.823 ns
+     - 2.703 ns
+     - 0.777 ns
    * - worst hold slack
-     - 0.347 ns
-     - 0.552 ns
+     - 0.344 ns
+     - 0.547 ns
    * - critical path
-     - in_b0 to out_p15
-     - in_b0 to out_p15
+     - in_b1 to out_p15
+     - in_b1 to out_p15
    * - data arrival at out_p15/D
-     - 3.364 ns
-     - 5.308 ns
+     - 3.396 ns
+     - 5.362 ns
 
-OpenSTA reads the kit's Liberty and the library's at each corner. The SPEF comes from the flow's OpenRCX extraction, which has one corner, so both corners use the same wire parasitics. The critical path starts at the b0 input register, runs through a partial product, both compressor stages and the final adder from column 6 to column 15, and ends at the p15 register.
+OpenSTA reads the kit's Liberty and the library's at each corner. The SPEF comes from the flow's OpenRCX extraction, which has one corner, so both corners use the same wire parasitics. The critical path starts at the b1 input register, runs through the partial product pp_4_1, the column 5 compressors of both stages and the final adder from column 6 to column 15, and ends at the p15 register.
 
 Critical path in ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``python -m chord_carry.pathsim`` simulates the typical corner's critical path in ngspice with every cell of the path as signoff extracts it, the wire capacitance of each path net from the SPEF, and the Liberty capacitance of each other pin on those nets. Each cell's side inputs are held at the levels that give the edge STA lists. Where the cell's Liberty has conditional arcs for that pin, the side state is the one of the slowest conditional arc at the stage's input slew and load, because that is the arc STA reports. The delay from the CLK pin of the launch register to the D pin of the p15 register is held against STA's arrival less the clock latency at the launch register, and ``make block-path`` fails when they differ by more than 10 % of the STA delay.
 
-The run of 2026-12-20 at 16:22 gives 2900.3 ps in ngspice against 3141.9 ps from STA, a ratio of 0.923. The stages of the library's cells are 1 to 5 % slower in ngspice than STA gives (cc_maj3_1 146.2 ps against 139.5 ps, cc_ha_1 96.3 ps against 93.5 ps); no cc_xor3_1 lies on the path. Most stages of the kit's cells are faster in ngspice than the kit's Liberty gives, sg13g2_xor2_1 stages by up to 14 %, sg13g2_a22oi_1 stages by 6 to 11 % and the clock-to-Q of sg13g2_dfrbpq_1 by 10 %, so most of the difference comes from the kit's cells.
+The run of 2026-12-21 (block-path after the route of 03:58) gives 2938.6 ps in ngspice against 3173.4 ps from STA, a ratio of 0.926. The stages of the library's cells are 1 to 5 % slower in ngspice than STA gives (cc_maj3_1 143.9 ps against 137.5 ps, cc_ha_1 107.7 ps against 103.0 ps); no cc_xor3_1 lies on the path. Most stages of the kit's cells are faster in ngspice than the kit's Liberty gives, sg13g2_xor2_1 stages by up to 14 %, sg13g2_a22oi_1 stages by 6 to 11 % and the clock-to-Q of sg13g2_dfrbpq_1 by 10 %, so most of the difference comes from the kit's cells.
 
 Detailed route
 ~~~~~~~~~~~~~~
@@ -149,27 +149,36 @@ Detailed route
 
 The three figures are to be compared from landing to landing. A cell whose own Metal2 leaves the router less room shows up in them as it joins the block.
 
-.. list-table:: Detailed route of the ORFS runs of 2026-12-20
+.. list-table:: Detailed route of the ORFS runs of 2026-12-20 and 2026-12-21
    :header-rows: 1
-   :widths: 30 14 14
+   :widths: 30 14 14 14
 
    * - figure
      - 15:35
      - 16:20
+     - 03:58
    * - cc_xor3_1 instances
      - 0
      - 2
+     - 2
+   * - cc_ha_1 sites
+     - 12
+     - 12
+     - 11
    * - wire length
      - 6808 um
      - 6571 um
+     - 6885 um
    * - vias
      - 1909
      - 1862
+     - 1886
    * - violations after the 0th iteration
      - 62
      - 76
+     - 91
 
-The time of a run is that of its detailed-route log. In the run of 15:35 the violations fell to 26, 11 and 0 after the 1st, 2nd and 3rd iterations, and in the run of 16:20 to 3, 3 and 0. The run of 16:20 is the first with cc_xor3_1, whose five Metal2 jumpers are obstructions to the router. Its two instances replace four kit XOR cells, so the wire length and the via count fall, while the violations before repair rise from 62 to 76 and all are repaired. ``python -m chord_carry.block`` on the run of 15:35 gave the same cell area, slack and critical path as the run of 11:32.
+The time of a run is that of its detailed-route log. In the run of 15:35 the violations fell to 26, 11 and 0 after the 1st, 2nd and 3rd iterations, in the run of 16:20 to 3, 3 and 0, and in the run of 03:58 to 14, 6 and 0. That run is the first with the 11-site cc_ha_1, whose two Metal2 jumpers are obstructions to the router, and it has 314 um more wire and 24 more vias than the run of 16:20. The run of 16:20 is the first with cc_xor3_1, whose five Metal2 jumpers are obstructions to the router. Its two instances replace four kit XOR cells, so the wire length and the via count fall, while the violations before repair rise from 62 to 76 and all are repaired. ``python -m chord_carry.block`` on the run of 15:35 gave the same cell area, slack and critical path as the run of 11:32.
 
 The router's wire length agrees with the centre lines of the paths in the routed database, cut to whole um. tests/test_block.py reads the signal nets' wires back from 6_final.odb through OpenROAD's Python odb API and requires the router's via count and its length in whole um. For the run of 15:35 the read-back gave 1909 vias and 6808.6 um. OpenROAD's report_wire_length measures the wires differently, so it is not held against the router. Its lengths by net (``-detailed_route``) add up the drawn wire shapes rather than their centre lines, patches included, and came to 6946.3 um for that run, while its summary by layer gives 6805.2 um.
 
@@ -180,7 +189,7 @@ Shuttle DRC
 
 Any marker fails the target unless signoff/pending holds the row library:drc:shuttle, and a clean run fails while that row is still there. A deck whose last rule does not appear in the report also fails it.
 
-The run of 2026-12-20 at 17:01 (one core), on the ORFS run of 16:59, marks nothing. Every rule of the main deck, the extra rules with the filler rules, the density rules and the antenna rules is clean, and signoff/pending holds no row library:drc:shuttle. The densities of the die after both fills are given below beside two earlier runs. The run of 16:23 had sg13g2_fill_1 and sg13g2_fill_2 as the only fill cells and 0.6 um between Metal2 and Metal3 fills, and it marked AFil.g, M2.j and M3.j. The run of 09:23 came before the block had fill of its own.
+The run of 2026-12-21 at 03:59, on the block with the 11-site cc_ha_1, marks nothing, and its densities differ from those of 17:01 below by 0.1 % or less, except Metal2 at 37.1 %. The run of 2026-12-20 at 17:01 (one core), on the ORFS run of 16:59, marks nothing. Every rule of the main deck, the extra rules with the filler rules, the density rules and the antenna rules is clean, and signoff/pending holds no row library:drc:shuttle. The densities of the die after both fills are given below beside two earlier runs. The run of 16:23 had sg13g2_fill_1 and sg13g2_fill_2 as the only fill cells and 0.6 um between Metal2 and Metal3 fills, and it marked AFil.g, M2.j and M3.j. The run of 09:23 came before the block had fill of its own.
 
 .. list-table::
    :header-rows: 1
