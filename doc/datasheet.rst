@@ -724,7 +724,7 @@ The ha_1_co_load bench (``python -m chord_carry.sideload cc_ha_1 S CO``) re-simu
 Sign-off
 ~~~~~~~~
 
-In ``signoff run signoff/chord_carry.toml`` cc_ha_1 passes drc, abutment, lvs (16 devices and 6 ports), pex, lef and original. Its area row fails on signoff's bounding box (5.76 um x 4.39 um = 25.29 um\ :sup:`2`) and stands on the pending list with a reason starting with 'tool:', as those of the other cells do.
+In ``signoff run signoff/chord_carry.toml`` of 2026-12-21 at 04:06 (verdict SIGNOFF OPEN) cc_ha_1 passes drc, abutment, lvs (16 devices and 6 ports), pex, lef and original, and logic, liberty and arcs at both corners. The ha_1_co_load bench gives 0.076 at typ_1p20V_25C and 0.053 at slow_1p08V_125C against its row of 1.0, with 23.26 fF and 22.49 fF as the largest CO load in the block. Its area row fails on signoff's bounding box (5.76 um x 4.39 um = 25.29 um\ :sup:`2`) and stands on the pending list with a reason starting with 'tool:', as those of the other cells do.
 
 cc_fa_1 (schematic)
 -------------------
@@ -1223,12 +1223,12 @@ Delays are taken with every static input held by an ideal source. With an sg13g2
 
 The Verilog models in verilog/ are built of gate primitives from each output's function, with ``specify`` paths read from the typical Liberty at 0.3294 ns input transition and 0.0648 pF, the table centre. A group with a ``when`` becomes a conditional path.
 
-``signoff run`` passes logic, liberty, arcs and rebuilt for the four drawn cells at both corners (run of 2026-12-20 at 16:31). The arcs check re-simulates one grid point of each delay and slew table within 5 % or 2 ps, and the pin capacitances, three leakage states and each pin's energy within a factor of 1.35.
+``signoff run`` passes logic, liberty, arcs and rebuilt for the four drawn cells at both corners (run of 2026-12-21 at 04:06). The arcs check re-simulates one grid point of each delay and slew table within 5 % or 2 ps, and the pin capacitances, three leakage states and each pin's energy within a factor of 1.35.
 
 Characterisation time
 ~~~~~~~~~~~~~~~~~~~~~
 
-The four drawn cells at both corners took 708.2 s on two cores (``taskset -c 0,1 python -m chord_carry.characterise --jobs 2``, 2026-12-21 at 03:11), and cc_ha_1 alone took 137.9 s. The same cells took 359 s in all under the earlier rule of 10 % settling and a step of up to 10 ps (runs of 2026-12-19 and 2026-12-20). Most of the added time goes to the lightest load, where the whole input ramp is simulated at a step of 2 ps or less, and to the heavy loads at the slow corner, whose windows are lengthened on a second run. On a cc_xor3_1 deck at typ_1p20V_25C (A rising with B = 0 and C = 1, 2.5074 ns, 1 fF), a 10 ps step with breakpoints every 1 ps over the 160 ps around the output edge gave a fall slew of 21.43 ps in 0.64 s, against 21.44 ps in 2.9 s with a 1 ps step throughout and 23.49 ps with 10 ps, so confining the fine step to the edges would recover most of the time.
+The four drawn cells at both corners took 690.5 s on two cores (``taskset -c 2,3 python -m chord_carry.characterise --jobs 2``, 2026-12-21 at 04:06). The same cells, with the 14-transistor cc_ha_1, took 359 s in all under the earlier rule of one transient a point, 10 % settling and a step of up to 10 ps (runs of 2026-12-19 and 2026-12-20). Most of the added time goes to the lightest load, where the whole input ramp is simulated at a step of 2 ps or less, and to the heavy loads at the slow corner, whose windows are lengthened on a second run. On a cc_xor3_1 deck at typ_1p20V_25C (A rising with B = 0 and C = 1, 2.5074 ns, 1 fF), a 10 ps step with breakpoints every 1 ps over the 160 ps around the output edge gave a fall slew of 21.43 ps in 0.64 s, against 21.44 ps in 2.9 s with a 1 ps step throughout and 23.49 ps with 10 ps, so confining the fine step to the edges would recover most of the time.
 
 cc_ha_1's six groups (A and B to S under either parity of the other input, and A and B to CO) each allow one side state, so no side-state search runs. Each of cc_xor3_1's six parity groups allows two side states. The groups of A and B come apart into one group a state, and those of C stay whole, so each Liberty holds ten groups for the cell. cc_maj3_1 needs two runs a group, because its rise and fall take different side states, and a 5-point search run for each state.
 
