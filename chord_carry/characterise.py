@@ -30,7 +30,7 @@ SETTLE_OHMS = 20e3
 CAPACITANCE_SLEW = 0.1e-9
 CAPACITANCE_LOAD = 1e-15
 
-# an edge starts only once the output is this close to its rail, as a share of the supply
+# the output must start and end each edge this close to its rail, as a share of the supply
 RAIL_MARGIN = 0.005
 
 # the largest time step is at most a tenth of the output's measured slews, which moves a
@@ -48,6 +48,7 @@ TAIL_SLEWS = 4
 # a point whose output has not settled reruns with longer windows, and one whose step is
 # coarse for its slews with the step it needs, this many times at most
 RERUNS = 4
+
 # a side state slower at a table corner by less than this keeps the table whole
 SPLIT_MARGIN = 0.01
 SPLIT_FLOOR = 0.5e-12

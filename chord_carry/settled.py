@@ -8,6 +8,7 @@ from pathlib import Path
 
 from chord_carry import ROOT, library, ngspice
 from chord_carry.arcs import ArcError, corners, evaluate
+from chord_carry.bench import hand_header
 from chord_carry.pathsim import PathError, read_liberty, table_numbers
 
 LEAD = 50e-12
@@ -86,10 +87,6 @@ def output_rises(cell, edge, data=None):
 
 # deck
 
-def kit_header(corner):
-    return [f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}"]
-
-
 def deck(edge, rising_output, ports, netlist, corner, step=STEP, after=AFTER, header=None):
     node = {port: "0" if port == "VSS" else port.lower() for port in ports}
     vdd = corner.vdd
@@ -98,7 +95,7 @@ def deck(edge, rising_output, ports, netlist, corner, step=STEP, after=AFTER, he
     stop = LEAD + ramp + after
     lines = [f"{edge.cell} {edge.pin} {'rise' if edge.rising else 'fall'} to {edge.output} "
              f"at {corner.name}",
-             *(header or kit_header(corner)),
+             *(header or hand_header(corner)),
              f".include {Path(netlist).resolve()}",
              "",
              f"vvdd vdd 0 {vdd:g}"]

@@ -9,7 +9,8 @@ from pathlib import Path
 
 from chord_carry import ROOT, bench, block, library, multiplier
 from chord_carry.arcs import ArcError, corners
-from chord_carry.pathsim import PathError, liberty_cells, liberty_units, pin_capacitance, read_liberty
+from chord_carry.pathsim import (PathError, liberty_cells, liberty_units, pin_capacitance,
+                                 read_liberty, timing_groups)
 from chord_carry.settled import Edge, SettledError, liberty_entry, output_rises, side_states, simulate
 
 # (input transition, load on the output) in s and F: the fastest table corner and the centre
@@ -152,14 +153,13 @@ def whens(liberty, cell, output, pin):
         raise SideLoadError(str(error)) from None
     if cell not in cells:
         raise SideLoadError(f"{liberty} has no cell {cell}")
-    for group in cells[cell].children("pin"):
-        if group.args[:1] == [output]:
-            found = {timing.attributes.get("when", "") for timing in group.children("timing")
-                     if timing.attributes.get("related_pin") == pin}
-            if not found:
-                raise SideLoadError(f"{liberty}: no timing from {pin} to {output} of {cell}")
-            return found
-    raise SideLoadError(f"{liberty}: {cell} has no pin {output}")
+    try:
+        found = {timing.attributes.get("when", "") for timing in timing_groups(cells[cell], output, pin)}
+    except PathError as error:
+        raise SideLoadError(f"{liberty}: {error}") from None
+    if not found:
+        raise SideLoadError(f"{liberty}: no timing from {pin} to {output} of {cell}")
+    return found
 
 
 def main(argv=None):

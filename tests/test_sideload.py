@@ -115,3 +115,13 @@ def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert sideload.main(["cc_ha_1", "S", "CO", "--corner", TYPICAL.name]) == 1
     assert "is missing" in capsys.readouterr().err
+
+
+def test_whens_of_the_committed_liberty():
+    path = sideload.own_liberty(TYPICAL.name)
+    assert sideload.whens(path, "cc_ha_1", "S", "A") == {"!B", "B"}
+    assert sideload.whens(path, "cc_ha_1", "CO", "B") == {""}
+    with pytest.raises(SideLoadError, match="no pin Y"):
+        sideload.whens(path, "cc_ha_1", "Y", "A")
+    with pytest.raises(SideLoadError, match="has no cell cc_none_1"):
+        sideload.whens(path, "cc_none_1", "S", "A")
